@@ -1,0 +1,93 @@
+// kaht_ctrl: the power-up offset search of Kaht (successive approximation over the 6-bit trim).
+//
+// en low: reset; the amplifier's inputs are shorted (cal = 1), the half-step cell is on (half = 1), the trim
+// code is the mid code 32 (the trial of bit 5) and done is low. After en rises:
+//   1. 16 cycles for the bias and the common-mode loop to settle (start-up is under 100 us; 160 us at 100 kHz);
+//   2. for bits 5..0: the trial bit is set, 4 cycles let the output settle (tau = R2 C2, up to about 6.7 us),
+//      then cmp_clk is high for one cycle; at its end the comparator's decision is read: cmp = 1 (output still
+//      positive) keeps the bit, since a higher code moves the output down; cmp = 0 clears it;
+//   3. half = 0 with the inputs still shorted, for 4 cycles (the residual offset is read here);
+//   4. cal = 0 (the inputs are released), 4 cycles for the output to settle, then done = 1.
+// The code is held until en falls. The search takes 16 + 6 x 5 + 4 + 4 = 54 cycles.
+`timescale 1ns / 1ps
+module kaht_ctrl (
+    input  logic       clk,
+    input  logic       en,       // active high; low resets the controller (asynchronous)
+    input  logic       cmp,      // comparator: 1 when outp > outn
+    output logic [5:0] trim,     // trim code to the DAC (b5 .. b0)
+    output logic       cal,      // 1: amplifier inputs shorted to one emitter
+    output logic       half,     // 1: half-step cell on
+    output logic       cmp_clk,  // comparator clock: high evaluates
+    output logic       done      // 1: calibration finished, inputs released and settled
+);
+  localparam int unsigned WAIT_CYCLES = 16;
+  localparam int unsigned SETTLE_CYCLES = 4;
+  localparam int unsigned HALF_CYCLES = 4;
+  localparam int unsigned RELEASE_CYCLES = 4;
+
+  typedef enum logic [2:0] {
+    S_WAIT,
+    S_SETTLE,
+    S_STROBE,
+    S_HALF,
+    S_RELEASE,
+    S_DONE
+  } state_t;
+
+  state_t     state;
+  logic [4:0] count;  // cycles spent in the present state
+  logic [2:0] index;  // the bit on trial
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state   <= S_WAIT;
+      count   <= '0;
+      index   <= 3'd5;
+      trim    <= 6'b100000;
+      cal     <= 1'b1;
+      half    <= 1'b1;
+      cmp_clk <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      count <= count + 5'd1;
+      unique case (state)
+        S_WAIT:
+        if (count == 5'(WAIT_CYCLES - 1)) begin
+          state <= S_SETTLE;
+          count <= '0;
+        end
+        S_SETTLE:
+        if (count == 5'(SETTLE_CYCLES - 1)) begin
+          state   <= S_STROBE;
+          cmp_clk <= 1'b1;
+        end
+        S_STROBE: begin
+          cmp_clk <= 1'b0;
+          count   <= '0;
+          if (!cmp) trim[index] <= 1'b0;
+          if (index == 3'd0) begin
+            state <= S_HALF;
+            half  <= 1'b0;
+          end else begin
+            state <= S_SETTLE;
+            index <= index - 3'd1;
+            trim[index-3'd1] <= 1'b1;
+          end
+        end
+        S_HALF:
+        if (count == 5'(HALF_CYCLES - 1)) begin
+          state <= S_RELEASE;
+          count <= '0;
+          cal   <= 1'b0;
+        end
+        S_RELEASE:
+        if (count == 5'(RELEASE_CYCLES - 1)) begin
+          state <= S_DONE;
+          done  <= 1'b1;
+        end
+        S_DONE: count <= count;
+        default: state <= S_WAIT;
+      endcase
+    end
+  end
+endmodule
