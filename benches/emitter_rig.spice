@@ -1,0 +1,22 @@
+* The emitter rig of the gain and cmrr benches: the real bias and PNP pair set the operating point (the
+* emitters' common mode and 10 x delta-VBE at the output), and an input balun hands it to the switches with a
+* test step on d (vt) and on c (vct). Its d and c follow the emitters (B sources: the bench's copies), and a
+* resistor of kT/(q 10 uA) a side gives back the emitters' own source resistance, 2 kT/(q I_E) differential.
+* The rest of the sensor (kaht_chain) runs in run mode (cal low) at the mid code with the half-step off.
+.param vt=0 vct=0
+vdd vdd 0 {vdd}
+xref vdd 0 iref kaht_iref_src
+xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xpnp e1 e8 0 kaht_pnp
+bind din 0 v = v(e1) - v(e8) + {vt}
+binc cin 0 v = (v(e1) + v(e8)) / 2 + {vct}
+xbi din cin e1s e8s kaht_balun
+bre1 e1s e1r i = v(e1s, e1r) / (8.617333262e-5 * (temper + 273.15) / 10u)
+bre8 e8s e8r i = v(e8s, e8r) / (8.617333262e-5 * (temper + 273.15) / 10u)
+xchain vdd 0 e1r e8r idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_chain
+* loads: the ADC, and the output balun that reads vd and vc
+cadcp outp 0 2p
+cadcn outn 0 2p
+xbo dout cout outp outn kaht_balun
+rdout dout 0 1e10
+rcout cout 0 1e10

@@ -1,0 +1,37 @@
+* ratio_dc: the trim code held on the pins (parameter code, set by benches/ratio.py from the whole run at
+* 27 C), inputs released, half-step off; DC at -40, 27 and 125 C; the output read at the balun's d.
+* Include
+.include cells.spice
+.include iref.spice
+.include balun.spice
+.include pins.spice
+* Force
+vdd vdd 0 {vdd}
+xref vdd 0 iref kaht_iref_src
+* DUT
+xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+cadcp outp 0 2p
+cadcn outn 0 2p
+xbo dout cout outp outn kaht_balun
+rdout dout 0 1e10
+rcout cout 0 1e10
+* Save
+.save v(dout) v(cout)
+* Control
+.control
+alterparam calon=0
+alterparam halfon=0
+reset
+set temp = -40
+op
+let v_m40_mv = v(dout) * 1000
+set temp = 27
+op
+let v_27_mv = v(dout) * 1000
+set temp = 125
+op
+let v_125_mv = v(dout) * 1000
+let ratio = v_125_mv / op1.v_m40_mv
+print op1.v_m40_mv op2.v_27_mv v_125_mv ratio
+.endc
+.end

@@ -1,0 +1,52 @@
+* trim: the trim DAC's reach and the offset before trim, kaht_analog in calibration with the half-step off
+* Input-referred = differential output / 11 (both R1 ends on e1: the noise gain 1 + R2/R1). Codes 0, 31, 32
+* and 63; the mid point is the mean of codes 31 and 32.
+* Include
+.include cells.spice
+.include iref.spice
+.include balun.spice
+.include pins.spice
+* Options
+.option reltol=1e-5
+* Force
+vdd vdd 0 {vdd}
+xref vdd 0 iref kaht_iref_src
+* DUT
+xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+* loads: the ADC, and the output balun that reads vd
+cadcp outp 0 2p
+cadcn outn 0 2p
+xbo dout cout outp outn kaht_balun
+rdout dout 0 1e10
+rcout cout 0 1e10
+* Save
+.save v(dout) v(cout)
+* Control
+.control
+alterparam calon=1
+alterparam halfon=0
+alterparam code=0
+reset
+op
+let vd0 = v(dout)
+alterparam code=31
+reset
+op
+let vd31 = v(dout)
+alterparam code=32
+reset
+op
+let vd32 = v(dout)
+alterparam code=63
+reset
+op
+let vd63 = v(dout)
+let mid = (op2.vd31 + op3.vd32) / 2
+let offset_pre_mv = mid / 11 * 1000
+let range_pos_mv = (op1.vd0 - mid) / 11 * 1000
+let range_neg_mv = (mid - vd63) / 11 * 1000
+let step_mv = (op1.vd0 - vd63) / 11 / 63 * 1000
+let vocm_cal_mv = v(cout) * 1000
+print offset_pre_mv range_pos_mv range_neg_mv step_mv vocm_cal_mv
+.endc
+.end
