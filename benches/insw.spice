@@ -34,12 +34,15 @@ reset
 op
 let ron_cal = (v(e1) - v(sn)) / i(vsn)
 let ron_max_ohm = op1.ron_sp
-if op1.ron_run > ron_max_ohm
+if op1.ron_run gt ron_max_ohm
   let ron_max_ohm = op1.ron_run
 end
-if ron_cal > ron_max_ohm
+if ron_cal gt ron_max_ohm
   let ron_max_ohm = ron_cal
 end
-print op1.ron_sp op1.ron_run ron_cal ron_max_ohm
+* the first run's figures, brought into this plot
+let ron_sp = op1.ron_sp
+let ron_run = op1.ron_run
+print ron_sp ron_run ron_cal ron_max_ohm
 .endc
 .end

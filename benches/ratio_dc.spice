@@ -31,7 +31,10 @@ let v_27_mv = v(dout) * 1000
 set temp = 125
 op
 let v_125_mv = v(dout) * 1000
-let ratio = v_125_mv / op1.v_m40_mv
-print op1.v_m40_mv op2.v_27_mv v_125_mv ratio
+* each op has its own plot: bring the first two runs' figures into the last one
+let v_m40_mv = op1.v_m40_mv
+let v_27_mv = op2.v_27_mv
+let ratio = v_125_mv / v_m40_mv
+print v_m40_mv v_27_mv v_125_mv ratio
 .endc
 .end
