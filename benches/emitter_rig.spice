@@ -20,3 +20,5 @@ cadcn outn 0 2p
 xbo dout cout outp outn kaht_balun
 rdout dout 0 1e10
 rcout cout 0 1e10
+* the comparator's latch from a defined state (its DC operating point has none)
+.nodeset v(xchain.xcmp.sq)=0 v(xchain.xcmp.sqb)={vdd}

@@ -19,6 +19,8 @@ cadcn outn 0 2p
 xbo dout cout outp outn kaht_balun
 rdout dout 0 1e10
 rcout cout 0 1e10
+* the comparator's latch from a defined state (its DC operating point has none)
+.nodeset v(xdut.xchain.xcmp.sq)=0 v(xdut.xchain.xcmp.sqb)={vdd}
 * Save
 .save v(dout) v(cout)
 * Control

@@ -1,0 +1,164 @@
+* amp: kaht_amp at the corner's operating point, in its feedback network (kaht_rfb), biased by kaht_bias
+* The emitter side is driven as the PNPs would drive it: sp - sn = (kT/q) ln 8 at the corner's temperature,
+* common mode 0.85 / 0.75 / 0.57 V at -40 / 27 / 125 C (a quadratic through those points), through 2.6 kOhm a
+* side (the emitters' re at 10 uA). The outputs carry the ADC's 2 pF and the comparator kaht_cmp (idle). A stand-in
+* for the trim DAC (cascoded vbp/vbpc copies, one 4 um finger) adds about 3 uA into each folding node, as the DAC
+* does at mid code (kaht_dac: 64 units of 82 nA, 2.6 uA a side at 27 C).
+* Runs: (1) the operating point; (2) AC at 1 Hz about it for the DC loop gain; (3, 4) the DAC stand-in at its
+* extremes, 7.5 uA into one folding node and about none into the other, with the drive moved so that the trim
+* cancels an offset and the output is back at 10 x delta-VBE; (5) a DC sweep of the emitters' common mode.
+* Figures: gm1_ms (the input devices' gm, mean of the two), loop_gain (open-loop gain / 11 at DC with every load:
+* vout_dm / (v(vip) - v(vin)) at 1 Hz, over 11), gain_cl (DC, output over v(sp) - v(sn) at kaht_rfb's pins) and
+* gain_src (over the drive, the 2.6 kOhm included), tail_headroom_mv (tail Vds - Vdsat), vocm_mv, idd_amp_ua,
+* the Vds - Vdsat margins of every current source and cascode (m_*_mv), the worst as margin_min_mv (mid code)
+* and margin_dac_mv (the two DAC extremes), and the tail's and input devices' margins at the ends of the input
+* CM budget (tail_margin_cm950_mv, in_margin_cm450_mv).
+.include ../cells/kaht_bias.spice
+.include ../cells/kaht_pnp.spice
+.include ../cells/kaht_rfb.spice
+.include ../cells/kaht_amp.spice
+.include ../cells/kaht_cmp.spice
+.include iref.spice
+
+.param wdp=4 wdn=4 vos=0
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+
+vdd vdd 0 {vdd}
+* the amplifier's own supply, read by a 0 V source
+vidd vdd vdda 0
+xref vdd 0 iref kaht_iref_src
+xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+* the bias block's emitter outputs feed the PNP pair (not used here); idac into a bench load
+xpnp e1 e8 0 kaht_pnp
+ridac idac 0 50k
+
+* emitter-side drive: (kT/q) ln 8 differential, common mode from the temperature (vcx moves it for the input
+* range sweep), AC test input for loop_gain
+bcm ec0 0 v = 0.85 - 1.4925e-3 * (temper + 40) - 2.086e-6 * (temper + 40) * (temper - 27)
+vcx ec ec0 dc 0
+bep ep 0 v = v(ec) + 0.5 * 8.617333262e-5 * (temper + 273.15) * 2.0794415 + vos / 2
+ben en 0 v = v(ec) - 0.5 * 8.617333262e-5 * (temper + 273.15) * 2.0794415 - vos / 2
+vacp ep ep1 dc 0 ac 0.5
+vacn en en1 dc 0 ac -0.5
+rep ep1 sp 2.6k
+ren en1 sn 2.6k
+
+xrfb sp sn vip vin outp outn 0 kaht_rfb
+xdut vdda 0 vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
+
+* trim DAC stand-in: cascoded vbp/vbpc copies (16 um per 10 uA), about 3 uA each at wdp = wdn = 4
+xdpp dp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l=2 as={0.29*wdp} ad={0.29*wdp} ps={2*wdp+0.58} pd={2*wdp+0.58}
+xdpc fp vbpc dp1 vdd sky130_fd_pr__pfet_01v8_lvt w={wdp} l=0.5 as={0.29*wdp} ad={0.29*wdp} ps={2*wdp+0.58} pd={2*wdp+0.58}
+xdnp dn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wdn} l=2 as={0.29*wdn} ad={0.29*wdn} ps={2*wdn+0.58} pd={2*wdn+0.58}
+xdnc fn vbpc dn1 vdd sky130_fd_pr__pfet_01v8_lvt w={wdn} l=0.5 as={0.29*wdn} ad={0.29*wdn} ps={2*wdn+0.58} pd={2*wdn+0.58}
+
+* loads: the ADC's sampling capacitor and the comparator's input
+cadcp outp 0 2p
+cadcn outn 0 2p
+* the comparator itself (its input pairs hang about 0.4 pF CM and 1.5 pF DM a side on the outputs), idle
+* with its clock low through 500 Ohm, its latch started from a defined state
+xcmp vdd 0 outp outn cmpclk cmpq vbn vbnc kaht_cmp
+rcmpclk cmpclk 0 500
+.nodeset v(xcmp.sq)=0 v(xcmp.sqb)={vdd}
+
+.control
+set num_threads=1
+op
+* ---- operating point at the DAC's mid code
+let gmp = @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gmn = @m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm1_ms = 1e3 * (gmp + gmn) / 2
+let vd_in_mv = 1e3 * (v(ep) - v(en))
+let vo_mid = v(outp) - v(outn)
+let vcm_in_mv = 1e3 * (v(vip) + v(vin)) / 2
+let vout_dm_mv = 1e3 * (v(outp) - v(outn))
+let vocm_mv = 1e3 * (v(outp) + v(outn)) / 2
+let gain_cl = (v(outp) - v(outn)) / (v(sp) - v(sn))
+let gain_src = (v(outp) - v(outn)) / (v(ep) - v(en))
+let idd_amp_ua = 1e6 * i(vidd)
+let vfold_mv = 1e3 * (v(fp) + v(fn)) / 2
+* Vds - Vdsat (mV) of each current source and cascode (pfet values are magnitudes)
+let tail_headroom_mv = 1e3 * (abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_psrc_mv = 1e3 * min(abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_pcas_mv = 1e3 * min(abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_ncas_mv = 1e3 * min(@m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+let m_sink_mv = 1e3 * min(@m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+let m_csink_mv = 1e3 * min(@m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vdsat])
+let m_in_mv = 1e3 * min(abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_cmfb_mv = 1e3 * (abs(@m.xdut.xcore.xmet.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmet.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_boost_mv = 1e3 * min(abs(@m.xdut.xcore.xmlp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmlp.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdut.xcore.xmln.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmln.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_min_mv = min(min(min(tail_headroom_mv, m_psrc_mv), min(m_pcas_mv, m_ncas_mv)), min(min(m_sink_mv, m_csink_mv), min(m_in_mv, min(m_cmfb_mv, m_boost_mv))))
+let i_csink_ua = 1e6 * @m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[id]
+let i_out_ua = 1e6 * @m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[id]
+print gm1_ms vd_in_mv vcm_in_mv vout_dm_mv vocm_mv gain_cl gain_src idd_amp_ua vfold_mv
+print tail_headroom_mv m_psrc_mv m_pcas_mv m_ncas_mv m_sink_mv m_csink_mv m_in_mv m_cmfb_mv m_boost_mv margin_min_mv
+print i_csink_ua i_out_ua
+* ---- DC loop gain: AC at 1 Hz about the same operating point
+ac lin 1 1 1
+let aol = real((v(outp) - v(outn)) / (v(vip) - v(vin)))
+let loop_gain = aol / 11
+print loop_gain
+* ---- the DAC at its extremes: 7.5 uA into fp and about none into fn, then the other way. A trim this large
+* stands for an offset that it cancels: the drive is moved by -(change of the output)/10, so the output comes
+* back to 10 x delta-VBE and the margins are those of a trimmed amplifier at full output.
+alterparam wdp=12
+alterparam wdn=0.42
+reset
+op
+let vos1 = -(v(outp) - v(outn) - op1.vo_mid) / 10
+alterparam vos=$&vos1
+reset
+op
+let mx1a = min(@m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx1b = min(@m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx1c = min(@m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx1d = min(abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mx1e = min(abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mx1 = min(min(mx1a, mx1b), min(min(mx1c, mx1d), mx1e))
+let dac1_ua = 1e6 * (@m.xdpp.msky130_fd_pr__pfet_01v8[id] - @m.xdnp.msky130_fd_pr__pfet_01v8[id])
+alterparam wdp=0.42
+alterparam wdn=12
+alterparam vos=0
+reset
+op
+let vos2 = -(v(outp) - v(outn) - op1.vo_mid) / 10
+alterparam vos=$&vos2
+reset
+op
+let mx2a = min(@m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx2b = min(@m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx2c = min(@m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8[vdsat])
+let mx2d = min(abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mx2e = min(abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mx2 = min(min(mx2a, mx2b), min(min(mx2c, mx2d), mx2e))
+let dac2_ua = 1e6 * (@m.xdpp.msky130_fd_pr__pfet_01v8[id] - @m.xdnp.msky130_fd_pr__pfet_01v8[id])
+let margin_dac_mv = 1e3 * min(op3.mx1, mx2)
+let vout_dac_mv = 1e3 * (v(outp) - v(outn))
+let trim_dac_mv = 1e3 * op2.vos1 / 1.1
+let dac1_ua = op3.dac1_ua
+print dac1_ua dac2_ua trim_dac_mv vout_dac_mv margin_dac_mv
+* ---- input common-mode range at full output: the emitters' common mode swept (vcx). Printed: the tail's
+* Vds - Vdsat at an amplifier input CM of 0.95 V and the input devices' (worst of two) at 0.45 V, the ends of
+* the budget's input range
+alterparam wdp=4
+alterparam wdn=4
+alterparam vos=0
+reset
+save v(vip) v(vin) @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+dc vcx -0.6 0.7 0.005
+let vcmi = (v(vip) + v(vin)) / 2
+let mtail = abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+let mip = abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let min_ = abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let minp = (mip + min_ - abs(mip - min_)) / 2
+meas dc mt950 find mtail when vcmi=0.95 rise=1
+meas dc mi450 find minp when vcmi=0.45 rise=1
+if length(mt950) * length(mi450) > 0
+  let tail_margin_cm950_mv = 1e3 * mt950
+  let in_margin_cm450_mv = 1e3 * mi450
+  print tail_margin_cm950_mv in_margin_cm450_mv
+else
+  echo "error: the sweep did not reach an input CM of 0.45 and 0.95 V"
+end
+.endc
+.end

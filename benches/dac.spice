@@ -1,0 +1,128 @@
+kaht dac bench: trim DAC step, reach, DNL, half step and supply, against the input device's gm1
+* The DAC runs on kaht_bias, fed as the chip feeds it (benches/iref.spice: 1.2 V over res_high_po, copied into
+* iref with 10 MOhm). The emitter outputs drive the PNP pair; e1, the amplifier's input common mode, sets the
+* gate of a copy of one amplifier input device (gm1), whose 25 uA come as in kaht_amp: half of its tail, a
+* plain vbp copy (pfet_01v8 w=40 l=2 in 8 um fingers), so gm1 moves with iref as the amplifier's does. A second
+* copy at a fixed 25 uA bench current gives step_i25_mv, the step against a gm1 that does not follow iref.
+* fp and fn are held at 0.3 V, the folding nodes' level, each through a 0 V reading. The code sweeps 0..63
+* on a source decoded into 0/vdd levels, which reach the pins through 1 kOhm and the kit's
+* sky130_fd_sc_hd__buf_1, as from the controller.
+* Figures: step_na (mean of 2 I_u over the 63 steps), step_mv (= step_na / gm1), range_pos_mv and
+* range_neg_mv (reach from the mean of codes 31 and 32 to codes 0 and 63), dnl_3132_lsb (31-to-32 step
+* against the mean step, minus 1), dnl_max_lsb (worst of the 63 steps), half_lsb (half high minus half low,
+* at code 32, in steps), vx_mv, replica_offset_pct (the replica pair's input offset in % of V_x: the kit draws
+* lvt mismatch as a threshold shift alone, so the offset is the pair's threshold difference), idd_dac_ua (the
+* DAC's own supply current, idac apart); sat_*_mv: VDS - Vdsat of a unit source, the replica's tail, the
+* replica (b side) and the master's NMOS feed (no), the headroom at the corner.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kaht_bias.spice
+.include ../cells/kaht_pnp.spice
+.include ../cells/kaht_dac.spice
+.include iref.spice
+
+vdd vdd 0 {vdd}
+* the DAC's own supply, read apart from the bias block's
+vddd vdd vddac 0
+
+* ---- the chip's reference current and the bias block -----------------------------------------------------
+xref vdd 0 iref kaht_iref_src
+xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xpnp e1 e8 0 kaht_pnp
+
+* ---- the DAC, into the folding-node stand-ins ---------------------------------------------------------------
+vidac idac idacd 0
+xdac vddac 0 idacd fp fn b5 b4 b3 b2 b1 b0 half vbp vbpc vbn vbnc kaht_dac
+vfp fp 0 0.3
+vfn fn 0 0.3
+
+* ---- gm1: a copy of one input device, gate on e1 (the input common mode), drain on 0.3 V (the folding node)
+xm1 d1 e1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 as=116 ad=116 ps=801.6 pd=801.6
+xmt1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 as=11.6 ad=11.6 ps=82.9 pd=82.9
+vd1 d1 0 0.3
+* the same at a fixed 25 uA
+xm2 d2 e1 s2 s2 sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 as=116 ad=116 ps=801.6 pd=801.6
+i2 vdd s2 25u
+vd2 d2 0 0.3
+
+* ---- code and half: vcode sweeps 0..63, vhalf is 0 or 1; decoded to 0/vdd, 1 kOhm, hd buffer --------------
+vcode code 0 0
+vhalf hsel 0 0
+bb5 x5 0 v = v(vdd) * floor(v(code) / 32 + 1e-6)
+bb4 x4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+bb3 x3 0 v = v(vdd) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+bb2 x2 0 v = v(vdd) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+bb1 x1 0 v = v(vdd) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+bb0 x0 0 v = v(vdd) * (floor(v(code) + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
+bbh xh 0 v = v(vdd) * v(hsel)
+rs5 x5 y5 1k
+rs4 x4 y4 1k
+rs3 x3 y3 1k
+rs2 x2 y2 1k
+rs1 x1 y1 1k
+rs0 x0 y0 1k
+rsh xh yh 1k
+xbf5 y5 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_1
+xbf4 y4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_1
+xbf3 y3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_1
+xbf2 y2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_1
+xbf1 y1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_1
+xbf0 y0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_1
+xbfh yh 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+* ---- op1: code 32, half low: gm1, V_x, supply, the replica's threshold difference, headroom -----------------
+alter vcode dc = 32
+op
+let gm1 = @m.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm2 = @m.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let vx = v(idacd) - v(xdac.ga)
+let idd = i(vddd)
+let idacu = i(vidac)
+let vos = abs(@m.xdac.xmb.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdac.xma.msky130_fd_pr__pfet_01v8_lvt[vth])
+let d = i(vfp) - i(vfn)
+let vds_sat_u = v(xdac.xut1_0.xs.m) - v(xdac.xut1_0.s) - @m.xdac.xut1_0.xs.xs2.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_t = v(vddac) - v(xdac.sr)
+let vds_sat_t = vsd_t - @m.xdac.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_r = v(xdac.sr) - v(xdac.db)
+let vds_sat_r = vsd_r - @m.xdac.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vds_sat_o = v(xdac.vbu) - @m.xdac.xno0.msky130_fd_pr__nfet_01v8[vdsat]
+* ---- op2: half high, same code: the half step -------------------------------------------------------------
+alter vhalf dc = 1
+op
+let d = i(vfp) - i(vfn)
+alter vhalf dc = 0
+* ---- code sweep 0..63, half low ---------------------------------------------------------------------------
+dc vcode 0 63 1
+let d0 = i(vfp) - i(vfn)
+* ---- figures -------------------------------------------------------------------------------------------
+if length(d0) = 64 and op1.gm1 > 0 and op1.vx > 0
+  let step = (d0[0] - d0[63]) / 63
+  let mid = (d0[31] + d0[32]) / 2
+  let steps = d0[0,62] - d0[1,63]
+  let dnl = steps / step - 1
+  let step_na = 1e9 * step
+  let step_mv = 1e3 * step / op1.gm1
+  let step_i25_mv = 1e3 * step / op1.gm2
+  let range_pos_mv = 1e3 * (d0[0] - mid) / op1.gm1
+  let range_neg_mv = 1e3 * (mid - d0[63]) / op1.gm1
+  let dnl_3132_lsb = dnl[31]
+  let dnl_max_lsb = vecmax(abs(dnl))
+  let half_lsb = (op2.d - op1.d) / step
+  let vx_mv = 1e3 * op1.vx
+  let replica_offset_pct = 100 * op1.vos / op1.vx
+  let idd_dac_ua = 1e6 * op1.idd
+  let gm1_ms = 1e3 * op1.gm1
+  let idac_ua = 1e6 * op1.idacu
+  let sat_unit_mv = 1e3 * op1.vds_sat_u
+  let sat_tail_mv = 1e3 * op1.vds_sat_t
+  let sat_rep_mv = 1e3 * op1.vds_sat_r
+  let sat_no_mv = 1e3 * op1.vds_sat_o
+  print step_na step_mv range_pos_mv range_neg_mv dnl_3132_lsb dnl_max_lsb half_lsb
+  print vx_mv replica_offset_pct idd_dac_ua gm1_ms idac_ua step_i25_mv
+  print sat_unit_mv sat_tail_mv sat_rep_mv sat_no_mv
+else
+  echo error: the code sweep or the operating point did not complete
+end
+.endc
+.end
