@@ -20,10 +20,11 @@
 *   their VSG stays near that of the contract's L=0.5 unit and the source devices keep their 0.3 V. At ss_hot
 *   the higher output (1.17 V) leaves them 70-80 mV over Vdsat, where their gain falls to about 20: that side
 *   (about 27 MOhm) sets the loop gain there.
-* - CM sensing is resistive (a differential-pair CMFB switches off at +/- 0.36 V a side): two 29 MOhm strings
+* - CM sensing is resistive (a differential-pair CMFB switches off at +/- 0.36 V a side): two 40 MOhm strings
 *   of res_high_po, 0.51 pF across each, average the outputs into scm for one PMOS-input error amplifier
-*   against vocm = vdd/2. 29 MOhm, not 10: the strings load the outputs differentially, and beside R1 + R2
-*   (10.3-12.8 MOhm) and a gm1 of 0.36-0.44 mS at 125 C, 10 MOhm would hold the loop gain under 220. Each
+*   against vocm = vdd/2. 40 MOhm, not 10: the strings load the outputs differentially, and beside R1 + R2
+*   (10.3-12.8 MOhm) and a gm1 of 0.34-0.43 mS at 125 C, 10 MOhm would hold the loop gain under 220, and 29 MOhm
+*   left it at 217 at ss_hot (230 at 40 MOhm; docs/design-notes.md). Each
 *   string lies in an n-well tied to its own output (the resistor's body terminal), so its 1-2 pF of poly
 *   capacitance is bootstrapped and the CM sense stays flat (0.98) to 100 MHz; on vss it dipped to 0.55 near
 *   10 kHz, and the output CM took 60-70 us to settle after power-up (see docs/design-notes.md).
@@ -126,28 +127,28 @@ cwfn fn vss 4f
 xc2p vip outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc2n vin outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* ---- CM sense: 10 x 2.92 MOhm of res_high_po (W 0.35, L 3000) a side into scm, 0.51 pF across each. The
+* ---- CM sense: 10 x 4.04 MOhm of res_high_po (W 0.35, L 4150) a side into scm, 0.51 pF across each. The
 * resistor's body (third terminal) is the n-well under it, tied to the output that drives the string.
-xrsp0 outp rsp1 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp1 rsp1 rsp2 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp2 rsp2 rsp3 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp3 rsp3 rsp4 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp4 rsp4 rsp5 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp5 rsp5 rsp6 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp6 rsp6 rsp7 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp7 rsp7 rsp8 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp8 rsp8 rsp9 outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsp9 rsp9 scm outp sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn0 outn rsn1 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn1 rsn1 rsn2 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn2 rsn2 rsn3 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn3 rsn3 rsn4 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn4 rsn4 rsn5 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn5 rsn5 rsn6 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn6 rsn6 rsn7 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn7 rsn7 rsn8 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn8 rsn8 rsn9 outn sky130_fd_pr__res_high_po w=0.35 l=3000
-xrsn9 rsn9 scm outn sky130_fd_pr__res_high_po w=0.35 l=3000
+xrsp0 outp rsp1 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp1 rsp1 rsp2 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp2 rsp2 rsp3 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp3 rsp3 rsp4 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp4 rsp4 rsp5 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp5 rsp5 rsp6 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp6 rsp6 rsp7 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp7 rsp7 rsp8 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp8 rsp8 rsp9 outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsp9 rsp9 scm outp sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn0 outn rsn1 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn1 rsn1 rsn2 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn2 rsn2 rsn3 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn3 rsn3 rsn4 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn4 rsn4 rsn5 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn5 rsn5 rsn6 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn6 rsn6 rsn7 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn7 rsn7 rsn8 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn8 rsn8 rsn9 outn sky130_fd_pr__res_high_po w=0.35 l=4150
+xrsn9 rsn9 scm outn sky130_fd_pr__res_high_po w=0.35 l=4150
 xcsp outp scm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcsn outn scm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * estimated n-well/substrate junction of the two sense-resistor wells (about 30000 um^2 and 700 um each, at

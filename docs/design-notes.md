@@ -43,3 +43,86 @@ whether they come from the schematic, the model or an extracted layout.
 - Cause: .param values are not vectors of the control block, and each analysis makes a new plot.
 - Fix: pins are driven by sources whose values are parameters (benches/pins.spice) changed with
   `alterparam` and `reset`; the first run's figures are read as op1.NAME.
+
+## Bias: copies of a rebuilt vbp carried the small NMOS devices' mismatch
+
+- Seen: with vbp rebuilt from vbn through an NMOS unit (first cut of kaht_bias), idac/iref had a spread of
+  2.7% (1 sigma, 20 samples, schematic, scratch bias deck at tt), and the trim step follows idac one to one
+  (helper's DAC report: step sigma 4% under mismatch). A first draft also carried 9% more current per vbp unit
+  than the reference: its NMOS copies had narrower fingers than the devices they copied.
+- Cause: the rebuilt path went through NMOS devices of 4 and 8 um^2 (sigma VT about 1.7 and 1.2 mV) and
+  three mirrors; narrow fingers carry more current per um.
+- Fix: the input is now a low-voltage-cascode PMOS diode whose gate is vbp itself (joined to the iref pin by a
+  short res_high_po that no current crosses), so every PMOS copy is one mirror from iref at the same VSD; vbn
+  and vbnc come from plain copies, which also lets the chain start by itself (the chip's sink pulls vbp low and
+  turns them on). idac's source device has four times the unit's area. idac/iref: sigma 1.46% (same deck).
+  Every copy keeps the finger width of what it copies. Emitter sources at L = 4 need W = 34.4 (not 32) for
+  10 uA, since at L = 4 the unit's W/L carries 7% less than at L = 2.
+
+## Amplifier (kaht_amp), first cut
+
+- gm1 of 0.45 mS at 125 C (the plan's budget) is out of reach with the input device fixed by the DAC's
+  contract (pfet_01v8_lvt w=400 l=0.5 at 25 uA): its slope factor is about 1.8, so gm/Id peaks near 15.6 /V at
+  125 C, and doubling W gains 6%. The loop gain that the budget stands for is reached through output
+  resistance instead (row gm1_hot stays pending; row loop_gain see below).
+- A plain NMOS cascode gave about 7 MOhm (the input device's ro is 40-55 kOhm): the NMOS cascodes are
+  regulated by a one-transistor lvt booster (about 0.5 uA), 400-550 MOhm.
+- An lvt PMOS cascode at L = 0.5 has an intrinsic gain of 21: L = 2 at W/L = 48.
+- Folding sinks on vbn's density would need 0.23 V of Vdsat above a folding node at 0.26 V (ff_hot): a local
+  low-density diode feeds them.
+- The sense strings' poly capacitance to substrate (about 1 pF) made the CM sense gain dip to 0.55 near
+  10 kHz; the output CM overshot to 1.4-1.6 V at power-up and took 60-70 us to settle. The strings lie in
+  n-wells tied to the output that drives each (bootstrapped): flat 0.98 sense gain, CM settles in about 13 us.
+- A CMFB pair at L = 1 W = 8 had VSG 0.70 V at ss_cold and left its tail 59 mV out of saturation: W/L = 32 at
+  L = 0.5.
+- The output CM sat 43 mV off vdd/2 from the split of the folding sinks: a larger CMFB-controlled share
+  (ratio 9): within about 10 mV with the real DAC.
+- C2 and the CM sense are inside the cell, so no pin carries the whole loop: the cell is kaht_amp_core plus
+  kaht_amp_fb, and benches/loop.spice breaks the loop between them (Tian's probe).
+- The first loop bench loaded the outputs with 50 fF for the comparator; the comparator's input pairs hang
+  about 0.43 pF CM and 1.5 pF DM a side on them. The amp and loop benches now carry the comparator itself.
+
+## Amplifier loop gain at ss_hot (row loop_gain, the plan's 220)
+
+Missed first: 219.65 at ss_hot (`signoff run signoff/kaht.toml`, 10:32 UTC, schematic), 217.0 after the bias
+rework (run of 11:09 UTC). Analysis: open-loop gain = gm1 x Rout; Rout was 7.1 MOhm at both ss_cold and ss_hot
+(the amp's own 33 MOhm in parallel with R1 + R2, about 12.5 MOhm, and the CM-sense strings, 33 MOhm at the high
+resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, not the cascodes, set Rout.
+- Attempt 1: tail 50 -> 55 uA (gm1 rises with the current in weak inversion). Loop gain at ss_hot fell to
+  213.8: the extra current moved the CMFB's split, the output CM rose to 847 mV, and the PMOS cascode on the
+  high output left saturation (margin -2 mV). Reverted.
+- Attempt 2: PMOS cascodes at L = 4 (W = 192, same W/L) for more output resistance: 219.5 at ss_hot. Reverted:
+  four times the gate area for 1%.
+- Attempt 3: CM-sense strings from 29 to 40 MOhm (units of L = 4150 in place of 3000): 229.9 at ss_hot,
+  318.6 at tt, phase margins unchanged (86.2 deg DM, 77.4 deg CM at 125 C), start-up 46 us at ss_hot. Kept;
+  the strings' area grows by 38%.
+
+## Trim DAC (kaht_dac), first cut
+
+- A replica at l = 0.5 and a tenth of the input device's current had 2.4-3.2 mV of offset (8% of V_x; the
+  kit's lvt Avt is 10.9 mV um): same W/L and current at l = 6 (w = 480): 0.29 mV, 0.7% of V_x; gm/Id still
+  tracks the input device within about 3%.
+- With a vbpc-cascoded replica tail no gate CM worked both at ss_cold (cascode headroom) and ff_hot (replica
+  above its NMOS loads): an uncascoded tail, one finger of the amplifier's own tail unit (so that iref cancels
+  out of the step), gate CM 0.64 V.
+- A bench gm1 from a fixed 25 uA showed a +/-9% step spread that the circuit does not have (the amplifier's
+  tail follows iref): the bench's gm1 copy is fed as the amplifier's tail is.
+- The unit master built as one nf = 8 device had a VT 23 mV below a single finger (the kit's stress terms):
+  units ran 1.6% low. Built from eight separate unit copies.
+- Units of w = 1 l = 20 gave DNL 3 sigma about 0.17 LSB; w = 2 l = 40 has no model bin (bins stop at
+  l = 20.2): two w = 2 l = 20 in series.
+- NMOS folding of the replica's difference current with unequal finger counts left the replica drains
+  unequal: equal finger counts, and the ratio set by a separate copy.
+- The bias rework moved idac from 10.9 to 10.0 uA at tt and the step by -7%: R_x and the units rescaled.
+
+## Comparator (kaht_cmp), first cut
+
+- The SR latch sat metastable in the DC operating point (both nodes at 0.84 V, 94 uA): benches start it with
+  .nodeset (DC) and .ic (transient).
+- A NAND SR latch on the StrongARM's outputs loaded them unequally with the stored bit: 8 of 16 decisions
+  wrong. Identical inverters on both outputs, then a NOR latch.
+- 0.4 V of kickback on the 132 kOhm stage-2 outputs, and decisions that changed with the time step (a 0.3 ns
+  regeneration): 200 fF MIM on the stage-2 outputs and a weak 0.5/2 tail (1-3 ns decisions), the same
+  decisions at every corner with reltol = 1e-4.
+- A first pair of 125/2 gave gm/I of 23.9 /V and a stage gain near 5 at 125 C: 250/1 at the same area and
+  I x R of 0.33 V.
