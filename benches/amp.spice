@@ -1,9 +1,6 @@
 * amp: kaht_amp at the corner's operating point, in its feedback network (kaht_rfb), biased by kaht_bias
-* The emitter side is driven as the PNPs would drive it: sp - sn = (kT/q) ln 8 at the corner's temperature,
-* common mode 0.85 / 0.75 / 0.57 V at -40 / 27 / 125 C (a quadratic through those points), through 2.6 kOhm a
-* side (the emitters' re at 10 uA). The outputs carry the ADC's 2 pF and the comparator kaht_cmp (idle). A stand-in
-* for the trim DAC (cascoded vbp/vbpc copies, one 4 um finger) adds about 3 uA into each folding node, as the DAC
-* does at mid code (kaht_dac: 64 units of 82 nA, 2.6 uA a side at 27 C).
+* The rig (benches/amp_rig.spice) drives the emitter side as the PNPs would, loads the outputs with the ADC's
+* 2 pF and the comparator, and stands in for the trim DAC with about 3 uA into each folding node.
 * Runs: (1) the operating point; (2) AC at 1 Hz about it for the DC loop gain; (3, 4) the DAC stand-in at its
 * extremes, 7.5 uA into one folding node and about none into the other, with the drive moved so that the trim
 * cancels an offset and the output is back at 10 x delta-VBE; (5) a DC sweep of the emitters' common mode.
@@ -19,47 +16,16 @@
 .include ../cells/kaht_amp.spice
 .include ../cells/kaht_cmp.spice
 .include iref.spice
+.include amp_rig.spice
 
-.param wdp=4 wdn=4 vos=0
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-vdd vdd 0 {vdd}
-* the amplifier's own supply, read by a 0 V source
-vidd vdd vdda 0
-xref vdd 0 iref kaht_iref_src
-xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
-* the bias block's emitter outputs feed the PNP pair (not used here); idac into a bench load
-xpnp e1 e8 0 kaht_pnp
-ridac idac 0 50k
-
-* emitter-side drive: (kT/q) ln 8 differential, common mode from the temperature (vcx moves it for the input
-* range sweep), AC test input for loop_gain
-bcm ec0 0 v = 0.85 - 1.4925e-3 * (temper + 40) - 2.086e-6 * (temper + 40) * (temper - 27)
-vcx ec ec0 dc 0
-bep ep 0 v = v(ec) + 0.5 * 8.617333262e-5 * (temper + 273.15) * 2.0794415 + vos / 2
-ben en 0 v = v(ec) - 0.5 * 8.617333262e-5 * (temper + 273.15) * 2.0794415 - vos / 2
+* the drive's AC test input for loop_gain
 vacp ep ep1 dc 0 ac 0.5
 vacn en en1 dc 0 ac -0.5
-rep ep1 sp 2.6k
-ren en1 sn 2.6k
-
-xrfb sp sn vip vin outp outn 0 kaht_rfb
+* the amplifier, on its own supply read by a 0 V source
+vidd vdd vdda 0
 xdut vdda 0 vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
-
-* trim DAC stand-in: cascoded vbp/vbpc copies (16 um per 10 uA), about 3 uA each at wdp = wdn = 4
-xdpp dp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l=2 as={0.29*wdp} ad={0.29*wdp} ps={2*wdp+0.58} pd={2*wdp+0.58}
-xdpc fp vbpc dp1 vdd sky130_fd_pr__pfet_01v8_lvt w={wdp} l=0.5 as={0.29*wdp} ad={0.29*wdp} ps={2*wdp+0.58} pd={2*wdp+0.58}
-xdnp dn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wdn} l=2 as={0.29*wdn} ad={0.29*wdn} ps={2*wdn+0.58} pd={2*wdn+0.58}
-xdnc fn vbpc dn1 vdd sky130_fd_pr__pfet_01v8_lvt w={wdn} l=0.5 as={0.29*wdn} ad={0.29*wdn} ps={2*wdn+0.58} pd={2*wdn+0.58}
-
-* loads: the ADC's sampling capacitor and the comparator's input
-cadcp outp 0 2p
-cadcn outn 0 2p
-* the comparator itself (its input pairs hang about 0.4 pF CM and 1.5 pF DM a side on the outputs), idle
-* with its clock low through 500 Ohm, its latch started from a defined state
-xcmp vdd 0 outp outn cmpclk cmpq vbn vbnc kaht_cmp
-rcmpclk cmpclk 0 500
-.nodeset v(xcmp.sq)=0 v(xcmp.sqb)={vdd}
 
 .control
 set num_threads=1

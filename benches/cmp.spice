@@ -16,7 +16,6 @@
 * The clocked inputs are centred on the preamp's own null (vtrim, from the DC run), so that the +/-0.5 mV
 * decisions test resolution, not the offset, which cmp_offset_mv reports.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice
 .include ../cells/kaht_cmp.spice

@@ -13,6 +13,7 @@
 .save v(dout) v(cout) v(cin)
 * Control
 .control
+set num_threads=1
 alterparam code=32
 alterparam vt=-5m
 reset

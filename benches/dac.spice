@@ -14,7 +14,6 @@ kaht dac bench: trim DAC step, reach, DNL, half step and supply, against the inp
 * lvt mismatch as a threshold shift alone, so the offset is the pair's threshold difference), idd_dac_ua (the
 * DAC's own supply current, idac apart); sat_*_mv: VDS - Vdsat of a unit source, the replica's tail, the
 * replica (b side) and the master's NMOS feed (no), the headroom at the corner.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice
 .include ../cells/kaht_dac.spice

@@ -14,11 +14,7 @@ xbi din cin e1s e8s kaht_balun
 bre1 e1s e1r i = v(e1s, e1r) / (8.617333262e-5 * (temper + 273.15) / 10u)
 bre8 e8s e8r i = v(e8s, e8r) / (8.617333262e-5 * (temper + 273.15) / 10u)
 xchain vdd 0 e1r e8r idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_chain
-* loads: the ADC, and the output balun that reads vd and vc
-cadcp outp 0 2p
-cadcn outn 0 2p
-xbo dout cout outp outn kaht_balun
-rdout dout 0 1e10
-rcout cout 0 1e10
+* loads: the ADC and the output balun (benches/adc_load.spice)
+.include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)
 .nodeset v(xchain.xcmp.sq)=0 v(xchain.xcmp.sqb)={vdd}

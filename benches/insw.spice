@@ -26,6 +26,7 @@ vidac idac 0 0.6
 .save v(e1) v(e8) v(sp) v(sn) i(vsp) i(vsn)
 * Control
 .control
+set num_threads=1
 op
 let ron_sp = (v(e1) - v(sp)) / i(vsp)
 let ron_run = (v(e8) - v(sn)) / i(vsn)

@@ -15,11 +15,7 @@ vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 * DUT
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
-cadcp outp 0 2p
-cadcn outn 0 2p
-xbo dout cout outp outn kaht_balun
-rdout dout 0 1e10
-rcout cout 0 1e10
+.include adc_load.spice
 * .noise needs an input source with an AC value; this one drives nothing (its resistor is shorted by it)
 vnref nref 0 dc 0 ac 1
 rnref nref 0 1meg
@@ -29,6 +25,7 @@ rnref nref 0 1meg
 * (no .save: ngspice keeps no noise data when a .save names only nodes)
 * Control
 .control
+set num_threads=1
 alterparam calon=1
 alterparam halfon=1
 alterparam code=32

@@ -10,17 +10,14 @@ vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 * DUT
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
-cadcp outp 0 2p
-cadcn outn 0 2p
-xbo dout cout outp outn kaht_balun
-rdout dout 0 1e10
-rcout cout 0 1e10
+.include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)
 .nodeset v(xdut.xchain.xcmp.sq)=0 v(xdut.xchain.xcmp.sqb)={vdd}
 * Save
 .save v(dout) v(cout)
 * Control
 .control
+set num_threads=1
 alterparam calon=0
 alterparam halfon=0
 reset

@@ -22,16 +22,13 @@ rb0 b0 0 500
 rclk cmp_clk 0 500
 * DUT
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
-* loads: the ADC, and the output balun that reads vc
-cadcp outp 0 2p
-cadcn outn 0 2p
-xbo dout cout outp outn kaht_balun
-rdout dout 0 1e10
-rcout cout 0 1e10
+* loads: the ADC and the output balun (benches/adc_load.spice)
+.include adc_load.spice
 * Save
 .save v(cout) @m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xme8c.msky130_fd_pr__pfet_01v8_lvt[id]
 * Control
 .control
+set num_threads=1
 tran 10n 200u 0 50n
 let ie1 = abs(@m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id])
 let ie8 = abs(@m.xdut.xbias.xme8c.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -36,12 +36,8 @@ rb0 b0s b0 500
 rcal cals cal 500
 rhalf halfs half 500
 rcclk cclks cmp_clk 500
-* loads: the chip's ADC, 2 pF a side; the output balun reads vd and vc (1e10 Ohm on d and c: no load)
-cadcp outp 0 2p
-cadcn outn 0 2p
-xbo dout cout outp outn kaht_balun
-rdout dout 0 1e10
-rcout cout 0 1e10
+* loads: the ADC and the output balun (benches/adc_load.spice)
+.include adc_load.spice
 * the die temperature in C as a node, for the ideal output 10 (kT/q) ln 8; half the supply as a node, the
 * logic threshold of the measures
 btk tk 0 v = temper
@@ -50,6 +46,7 @@ vmid mid 0 {vdd/2}
 .save v(dout) v(cout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(cmp) i(vdd) v(tk) v(mid) v(en)
 * Control
 .control
+set num_threads=1
 tran 20n 640u 0 100n
 meas tran t_en when v(en) = v(mid) rise = 1
 meas tran t_rel when v(cal) = v(mid) fall = 1

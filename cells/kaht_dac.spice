@@ -75,8 +75,8 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 
 * and five units cut the 1% (1 sigma) mismatch of one to 0.45%. R_cm (64 kOhm) puts the gates at 0.64 V,
 * inside the window that every corner leaves: the tail keeps 0.19 V over its Vdsat at ss_cold (1.62 V, VSG of
 * the replica 0.63 V), the replica 0.23 V over its own at ff_hot (VSG 0.14 V against the 0.53 V of its NMOS
-* loads). idac x R_x is the step's scale: idac's own error (3.2% sigma under mismatch, from the bias block's
-* vbp chain) goes one to one into the step.
+* loads). idac x R_x is the step's scale: idac's own mismatch error (1.5% sigma of idac/iref, from the bias
+* block's one-mirror copy: docs/design-notes.md) goes one to one into the step.
 xrx0 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx1 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx2 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8

@@ -4,9 +4,13 @@
 Usage: python3 tools/results_table.py build/signoff/kaht "RUN NAME"
 The table goes between the README's markers <!-- results: start --> and <!-- results: end -->. For each row:
 its limit, the typical run (tt, nominal), the corners (every corner and temperature, nominal), and mismatch
-(the sampled runs), each as the least and greatest value printed by signoff, and the netlist it came from."""
+(the sampled runs; for a 3-sigma row, the mean -/+ 3 sigma that signoff gives), each as the least and
+greatest value in signoff's spec/values.csv, the row's state as signoff judged it (report.json: the spec
+item's status and pending reason, or the note of a stretch row), and the netlist it came from. The table
+judges nothing itself."""
 
 import csv
+import json
 import math
 import re
 import sys
@@ -39,6 +43,21 @@ def limit(row):
     return text + (f" (mean +/- 3 sigma)" if row.get("statistic") == "3sigma" else f" ({row['statistic']})" if "statistic" in row else "")
 
 
+def state(name, items, notes):
+    """The row's state as signoff's report gives it."""
+    item = items.get(name)
+    if item is not None:
+        if item["status"] == "pass":
+            return "met"
+        built = not item["text"].startswith("there is no [[bench]]")
+        return ("missed" if built else "not built") + (" (signoff/pending)" if item.get("pending") else "")
+    for note in notes:
+        match = re.match(rf"stretch row {re.escape(name)}, (met|missed)\b", note)
+        if match:
+            return f"stretch {match[1]}"
+    sys.exit(f"results_table: signoff's report has no state for the row {name}")
+
+
 def main(folder, run):
     table = defaultdict(lambda: defaultdict(list))
     netlist = defaultdict(set)
@@ -54,20 +73,14 @@ def main(folder, run):
              "column. Typical: tt, 1.8 V, 27 C. Corners: tt, ss_cold, ss_hot and ff_hot at their temperatures and",
              "the rows' own temperatures. Mismatch: the fixed-seed samples that signoff draws for the row.", "",
              "| row | limit | unit | typical | corners | mismatch | state | from |", "|---|---|---|---|---|---|---|---|"]
+    report = json.loads((Path(folder) / "report.json").read_text())["checks"]["spec"]
+    items = {item["name"]: item for item in report["items"]}
     for row in rows():
         name = row["name"]
         found = table.get(name, {})
-        state = "stretch" if row.get("stretch") else ""
-        values = found.get("corners", []) + found.get("mismatch", [])
-        if not values:
-            state = "not built (signoff/pending)"
-        else:
-            low_ok = all(value >= row["min"] for value in values) if "min" in row else True
-            high_ok = all(value <= row["max"] for value in values) if "max" in row else True
-            state = (state + " " if state else "") + ("met" if low_ok and high_ok else "missed")
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {span(found.get('typical', []))} | "
-                     f"{span(found.get('corners', []))} | {span(found.get('mismatch', []))} | {state} | "
-                     f"{', '.join(sorted(netlist.get(name, []))) or '-'} |")
+                     f"{span(found.get('corners', []))} | {span(found.get('mismatch', []))} | "
+                     f"{state(name, items, report['notes'])} | {', '.join(sorted(netlist.get(name, []))) or '-'} |")
     readme = (ROOT / "README.md").read_text()
     block = "\n".join([START, *lines, END])
     if START not in readme:

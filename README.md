@@ -73,7 +73,7 @@ the rows' own temperatures. Mismatch: the fixed-seed samples that signoff draws 
 | dac_dnl | >= -0.2 and <= 0.2 (mean +/- 3 sigma) | LSB |  |  | -0.09175 .. 0.1033 | met | schematic |
 | tail_headroom | >= 50 | mV | 529.5 | 75.12 .. 1094 |  | met | schematic |
 | loop_gain | >= 220 | V/V | 318.6 | 229.9 .. 343.9 |  | met | schematic |
-| gm1_hot | >= 0.45 | mS |  | 0.3386 .. 0.4268 |  | missed | schematic |
+| gm1_hot | >= 0.45 | mS |  | 0.3386 .. 0.4268 |  | missed (signoff/pending) | schematic |
 <!-- results: end -->
 
 ## Use
@@ -98,10 +98,10 @@ line is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means tha
 signoff/pending, and SIGNOFF FAIL or ERROR fails CI. CI (`.ci/run`) installs make, g++ and pytest, checks the
 tools, builds the controller from source and runs `make test`.
 
-Times on this machine (8 cores), measured on 2026-12-25 on commit d1b96f5: the whole bench at one corner, one
-ngspice run of benches/whole.spice at tt, 39 s; `signoff sim signoff/kaht.toml whole --corner tt` (that run and
-its 8 mismatch samples side by side) 1 min 53 s; CI (`bash .ci/run` on a clean clone with an empty HOME) 12 min
-46 s, of which `make test` 12 min 44 s.
+Times on this machine (8 cores), measured on 2026-12-25: the whole bench at one corner,
+`signoff sim signoff/kaht.toml whole --corner tt --samples 0`, 55 s; the same with its 8 mismatch samples
+side by side (`signoff sim signoff/kaht.toml whole --corner tt`) 2 min 12 s; CI (`bash .ci/run` on a clean
+clone with an empty HOME) 12 min 46 s on commit d1b96f5.
 
 ## Layout of the project
 
@@ -111,8 +111,9 @@ its 8 mismatch samples side by side) 1 min 53 s; CI (`bash .ci/run` on a clean c
 - rtl/: the SAR controller (kaht_ctrl.sv) and its d_cosim wrapper (kaht_ctrl_cosim.v).
 - benches/: plain ngspice decks, one figure family a deck; balun.spice (the bench balun), tian.spice (the loop
   probe), iref.spice (the chip's bandgap-over-R reference as the benches model it), pins.spice (the controller's
-  outputs held on pins), emitter_rig.spice (the gain and cmrr benches' drive); ratio.py (a command bench: the
-  whole sensor calibrates at 27 C, then DC with that code held).
+  outputs held on pins), adc_load.spice (the ADC's load and the output balun), emitter_rig.spice (the gain and
+  cmrr benches' drive), amp_rig.spice (all around the amplifier in the amp and loop benches); ratio.py (a
+  command bench: the whole sensor calibrates at 27 C, then DC with that code held).
 - signoff/: kaht.toml (benches, cells, the project's own rows), kaht.limits.toml (a byte copy of the locked
   limits), pending.
 - tests/: pytest of the bench balun (real ngspice runs); cases/ holds its inputs.

@@ -35,6 +35,9 @@ whether they come from the schematic, the model or an extracted layout.
   vbp is rebuilt from vbn and vbnc. No branch waits on a bias made further down, so there is no second state
   and no start-up circuit. The plain diode's VSD (about 1 V) is close to that of the copies that make vbn and
   vbnc, so channel-length modulation does not skew them.
+- Later: this fix was itself replaced (next-but-one note, "Bias: copies of a rebuilt vbp ..."): the input is
+  now a cascoded diode whose gate is vbp, and the chain still has no zero-current state, since the plain
+  copies that make vbn and vbnc turn on as soon as the chip's sink pulls vbp low.
 
 ## Control-block arithmetic in the benches
 
