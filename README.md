@@ -117,5 +117,5 @@ clone with an empty HOME) 11 min 41 s on commit 00f61bf.
 - signoff/: kaht.toml (benches, cells, the project's own rows), kaht.limits.toml (a byte copy of the locked
   limits), pending.
 - tests/: pytest of the bench balun (real ngspice runs); cases/ holds its inputs.
-- docs/: review.md (the design review's findings and the runs that show them), design-notes.md (each design
+- doc/: review.md (the design review's findings and the runs that show them), design-notes.md (each design
   failure met, its cause and fix).

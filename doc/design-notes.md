@@ -129,3 +129,19 @@ resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, n
   decisions at every corner with reltol = 1e-4.
 - A first pair of 125/2 gave gm/I of 23.9 /V and a stage gain near 5 at 125 C: 250/1 at the same area and
   I x R of 0.33 V.
+
+## Gain and function margin at the hot corners
+
+- Seen: the gain row held by 0.007 (9.907 at ss_hot, mismatch sample 14, against 9.9; 20 samples 9.907-9.942,
+  sigma 0.008), and the hot corners' gain mean sat at 9.923 (schematic, `signoff sim signoff/kaht.toml gain
+  --corner ss_hot`). The function error ran 0.76-1.55% over the corners (CI run of commit 00f61bf).
+- Cause: R2/R1 was exactly 10.000 by unit count, and the loop's losses (emitter re of 3.4 kOhm against R1 of
+  0.93 MOhm at 125 C, switch Ron, a loop gain of 230-340) pull the closed-loop gain 0.6-0.8% under it at 125 C.
+  The loop gain is capped near gm1 x R1 at these currents, so it cannot carry the lift alone.
+- Attempt 1 (kept): two short trim units (res_high_po W 0.35, L 12.5, about 12.5 kOhm each with their heads) in
+  series with each R2, drawn in the same row, mirrored at its ends. R2/R1 rises about 0.27%. Gain over 20
+  samples: 9.961-9.994 at ss_cold, 9.954-9.986 at tt, 9.935-9.970 at ss_hot, 9.937-9.970 at ff_hot (all within
+  9.92-10.08). Whole bench, nominal: err_pct 1.035 (ss_cold), 1.328 (tt), 1.527 (ss_hot), 1.818 (ff_hot), all
+  within +/-2.0%. Schematic, `signoff sim signoff/kaht.toml gain|whole --corner X` of 2026-12-25 14:20 UTC.
+  The function error at typical moves from 1.06% to 1.33% (row function_typ, limit 2.02%): the gain and the
+  function share one margin, and the kit's PNP excess sets the function's side of it.
