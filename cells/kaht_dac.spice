@@ -1,38 +1,18 @@
-* kaht_dac: the 6-bit current trim DAC of Kaht, sourcing into the amplifier's folding nodes fp and fn.
-*
-* Code c = b5..b0 (b5 the MSB). A unit whose bit is 1 sends I_u into fn, one whose bit is 0 into fp:
-* I(fp) - I(fn) = (63 - 2c) I_u, one step 2 I_u, codes 31 and 32 average to zero. half high moves a half unit
-* (I_u/2) from fn to fp: +I_u differential, half a step, with I(fp) + I(fn) unchanged.
-* The input-referred step is 2 I_u / gm1 (gm1: one input device of kaht_amp, pfet_01v8_lvt w=400 l=0.5 nf=20
-* at 25 uA of its vbp tail). gm1 moves with 1/T and process, so I_u is made from a replica of that device at
-* its inversion level with a small fixed input difference V_x = idac x R_x: I_u ~ gm_rep V_x, and the step, in
-* mV, follows V_x (process-flat: idac is a bandgap voltage over res_high_po) rather than gm1.
-*
-*   idac (10 uA) -> R_x (3.9 kOhm, V_x = 39.5 mV) -> R_cm (64 kOhm: gates at 0.64 V) -> vss
-*   replica pair ma/mb (lvt w=480 l=6, the input device's current per square), tail 5 uA from vbp
-*   dI = I_a - I_b: nc (copy of I_b) takes I_b out of the a side, nd takes the rest (about 1.75 uA)
-*   no (3/8 of nd) sinks 0.375 dI from the unit master (8 units in a low-voltage-cascode diode) on vbu
-*   units: a pfet_01v8 w=2 l=40 source on vbu, an lvt cascode on vbpc, an NMOS steering pair to fp or fn
-* Top two bits unary (three segments of 16 units), b3..b0 binary (8, 4, 2, 1 units), decoded by the cell's
-* own static gates. Every unit is its own instance, so each draws its own mismatch (common-centroid later).
-* Current from vdd (idac's 10 uA apart): tail 5 + master 0.66 + 64 units x 82 nA = 11 uA at tt, 8.7-12.5 uA
-* over the four corners (budget 15 uA).
-* vbn and vbnc are not used by this cut (ports kept for the architecture's pin list).
-
+* ==============================================================================
+* kaht_dac.spice
+* 6-bit replica-biased current trim DAC into the folding nodes
+* ==============================================================================
 .subckt kaht_dac vdd vss idac fp fn b5 b4 b3 b2 b1 b0 half vbp vbpc vbn vbnc
 
-* ---- unit source: two pfet_01v8 w=2 l=20 in series (w=2 l=40 in effect; the kit's bins stop at l=20) -----
-* About 90 nA at 0.2 V of overdrive. pfet_01v8's Avt is half that of lvt; at 80 um^2 a unit, sigma(I)/I is
-* about 0.5%, 0.03 LSB at the 31-32 carry, where 31 units switch.
+* ---- unit source -----------------------------------------------------------------------------------------
+* Two w=2 l=20 in series, since the kit's bins stop at l=20; 80 um^2 for 0.5% (1 sigma) a unit.
 .subckt kaht_dac_src vdd vbu s
 xs1 m vbu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xs2 s vbu m vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends kaht_dac_src
 
-* ---- one unit: source on vbu, cascode on vbpc, steering on the cascode's drain side ---------------------------
-* lvt w=0.42 l=0.5 cascode, as in each of the master's eight, so unit and master sources see the same drain
-* voltage. NMOS switches: 1.3 V of gate drive on the 0.3 V folding node at 1.62 V; the off one has VDS about
-* 0, so it leaks nothing, and the unit's current is the same whichever way it goes.
+* ---- unit --------------------------------------------------------------------------------------------------
+* cascode as in the master, so that unit and master sources see one drain voltage
 .subckt kaht_dac_unit vdd vss vbu vbpc fp fn selp seln
 xs vdd vbu s kaht_dac_src
 xc o vbpc s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -40,7 +20,8 @@ xp o selp fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42
 xn o seln fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends kaht_dac_unit
 
-* ---- half unit: two unit sources in series: about I_u/2 (0.53-0.54 I_u over the corners) ----------------
+* ---- half unit -------------------------------------------------------------------------------------------
+* two unit sources in series: 0.53-0.54 I_u over the corners
 .subckt kaht_dac_halfu vdd vss vbu vbpc fp fn selp seln
 xs1 vdd vbu s1 kaht_dac_src
 xs2 s1 vbu s kaht_dac_src
@@ -49,7 +30,7 @@ xp o selp fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42
 xn o seln fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends kaht_dac_halfu
 
-* ---- static CMOS of kit transistors for the decoder (the inputs are static during a trial) --------------------
+* ---- decoder gates ---------------------------------------------------------------------------------------
 .subckt kaht_dac_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -70,38 +51,26 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 
 .ends kaht_dac_nor2
 
 
-* ---- V_x: idac through R_x and R_cm, res_high_po W=0.35 as the reference's own resistor -----------------------
-* R_x: five 19.7 kOhm units in parallel (3.9 kOhm; V_x = 39.5 mV at 10 uA): each unit's heads are 4% of it,
-* and five units cut the 1% (1 sigma) mismatch of one to 0.45%. R_cm (64 kOhm) puts the gates at 0.64 V,
-* inside the window that every corner leaves: the tail keeps 0.19 V over its Vdsat at ss_cold (1.62 V, VSG of
-* the replica 0.63 V), the replica 0.23 V over its own at ff_hot (VSG 0.14 V against the 0.53 V of its NMOS
-* loads). idac x R_x is the step's scale: idac's own mismatch error (1.5% sigma of idac/iref, from the bias
-* block's one-mirror copy: docs/design-notes.md) goes one to one into the step.
+* ---- V_x -------------------------------------------------------------------------------------------------
+* R_x: five units in parallel, 3.9 kOhm, V_x = 39.5 mV at 10 uA; mismatch 0.45% (1 sigma)
 xrx0 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx1 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx2 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx3 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
 xrx4 idac ga vss sky130_fd_pr__res_high_po w=0.35 l=18.8
+* R_cm: the replica gates at 0.64 V, the one window that ss_cold and ff_hot both leave
 xrcm ga vss vss sky130_fd_pr__res_high_po w=0.35 l=63.5
 
-* ---- replica pair: the input device's current per square (25 uA per 800 squares), at L=6 --------------------
-* w=480 l=6 (24 fingers of 20 um, as the input device's) at 2.5 uA a side: 80 squares. Its gm/Id follows that
-* of the w=400 l=0.5 input device within about 3% over the four corners, and 2880 um^2 a side holds the
-* pair's offset to 0.29 mV (1 sigma, the kit's lvt Avt of 10.9 mV um), 0.7% of V_x; an l=0.5 replica of the
-* same current would be 2.4 mV. Body on the common source, as the input pair. ma, on the lower gate (ga),
-* carries the larger current. About 25 pF of gate a side: ga settles with about 64 kOhm x 25 pF = 1.6 us.
+* ---- replica pair ----------------------------------------------------------------------------------------
+* The input device's current per square at l=6: gm/Id tracks it within 3%, offset 0.29 mV (0.7% of V_x).
 xma da ga sr sr sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 as=69.6 ad=69.6 ps=526.8 pd=526.8
 xmb db idac sr sr sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 as=69.6 ad=69.6 ps=526.8 pd=526.8
-* tail: one 8 um finger of the amplifier's own tail (pfet_01v8 w=80 l=2 nf=10 on vbp), 5 uA: the replica's
-* current follows the amplifier's over iref, process and the tail's own VDS. Not cascoded, as the amplifier's
-* (a vbpc cascode would leave the pair no room at ss_cold).
+* tail: one finger of the amplifier's own tail, so that the replica follows it; uncascoded for ss_cold
 xmt sr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* ---- dI = I_a - I_b: nb takes I_b, nc copies it out of the a side, nd carries the rest -----------------------
-* nfet w=4 l=16 fingers, each its own instance (nf would change the model's stress terms between the groups).
-* nb, nc and nd have eight each, as dI is close to I_b: da and db, and so the VDS of nb and nc and of ma and
-* mb, stay within about 10 mV. At about 0.2 uA a finger: moderate inversion, VGS 0.53-0.66 V; sigma(I)/I of
-* an eight-finger group about 0.2%.
+* ---- difference current dI = I_a - I_b ------------------------------------------------------------------
+* Single-finger instances, eight a group, so that da and db stay within 10 mV; nf would change the stress
+* terms between the groups.
 xnb0 db db vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnb1 db db vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnb2 db db vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -126,17 +95,12 @@ xnd4 da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8
 xnd5 da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnd6 da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnd7 da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* no: three of nd's fingers, 0.375 dI into the master of 8 units: I_u = 0.047 dI. Its drain (vbu) runs
-* 0.33 V (ss_cold) to 0.95 V (ff_hot) against nd's 0.53-0.66 V, which moves I_u by -2% to +2% (no room for a
-* cascode under vbu at ss_cold). With the replica's compression at ss_cold, the step per mV of V_x spans -1.4%
-* (ss_cold) to +3.4% (ff_hot) about tt.
+* 3/8 of dI into the master: I_u = 0.047 dI; no room for a cascode under vbu at ss_cold
 xno0 vbu da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xno1 vbu da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xno2 vbu da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* ---- unit master: eight units' sources and cascodes, as separate copies of the unit's own devices, in a
-* low-voltage-cascode diode (vbu on the cascodes' drain). vbu = vdd - VSG: 0.33 V at ss_cold, 0.2 V over no's
-* Vdsat; the master's sources see the units' drain voltage, since their cascodes carry the same current each.
+* ---- unit master: eight unit copies in a low-voltage-cascode diode ---------------------------------------
 xpu0 vdd vbu pu0 kaht_dac_src
 xpc0 vbu vbpc pu0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xpu1 vdd vbu pu1 kaht_dac_src
@@ -153,13 +117,13 @@ xpu6 vdd vbu pu6 kaht_dac_src
 xpc6 vbu vbpc pu6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xpu7 vdd vbu pu7 kaht_dac_src
 xpc7 vbu vbpc pu7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* wire load: vbu and vbpc run along the 65-unit array (about 300 um of met1)
+* estimated wire loads
 cwbu vbu vss 15f
 cwbpc vbpc vss 15f
 cwfp fp vss 15f
 cwfn fn vss 15f
 
-* ---- decoder: b5 b4 to a thermometer t1 t2 t3 (16 units each), b3..b0 buffered; true and complement --------
+* ---- decoder: b5 b4 to thermometer, b3..b0 buffered ------------------------------------------------------
 xi5 b5 t2b vdd vss kaht_dac_inv
 xi5b t2b t2 vdd vss kaht_dac_inv
 xo54 b5 b4 t1b vdd vss kaht_dac_nor2
@@ -177,7 +141,7 @@ xi0b n0 p0 vdd vss kaht_dac_inv
 xih half hn vdd vss kaht_dac_inv
 xihb hn hp vdd vss kaht_dac_inv
 
-* ---- unit array: a unit goes to fn when its signal is 1 (selp = complement, seln = true) -------------------
+* ---- unit array: a unit whose bit is 1 goes to fn ----------------------------------------------------
 * t1: 16 units
 xut1_0 vdd vss vbu vbpc fp fn t1b t1 kaht_dac_unit
 xut1_1 vdd vss vbu vbpc fp fn t1b t1 kaht_dac_unit
@@ -248,7 +212,7 @@ xub1_0 vdd vss vbu vbpc fp fn n1 p1 kaht_dac_unit
 xub1_1 vdd vss vbu vbpc fp fn n1 p1 kaht_dac_unit
 * b0: 1 unit
 xub0_0 vdd vss vbu vbpc fp fn n0 p0 kaht_dac_unit
-* half step: ha always into fp, hb into fp while half is high, into fn while low
+* half step
 xha vdd vss vbu vbpc fp fn vdd vss kaht_dac_halfu
 xhb vdd vss vbu vbpc fp fn hp hn kaht_dac_halfu
 .ends kaht_dac

@@ -145,3 +145,31 @@ resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, n
   within +/-2.0%. Schematic, `signoff sim signoff/kaht.toml gain|whole --corner X` of 2026-12-25 14:20 UTC.
   The function error at typical moves from 1.06% to 1.33% (row function_typ, limit 2.02%): the gain and the
   function share one margin, and the kit's PNP excess sets the function's side of it.
+
+## Sizing rationale moved out of the cells
+
+The cells carry short reasons beside their devices; the longer reasoning behind them is kept here.
+
+- kaht_bias: every current is 1.2 V / R(res_high_po), since iref is a bandgap voltage over that resistor, so
+  every I x R drop across a res_high_po in the IP is flat over process and nearly over temperature. Standard
+  pfet_01v8 needs over 1.1 V of VSG at ss_cold, so the PMOS cascodes are lvt with their gate about 0.9 V below
+  vdd. All outputs are cascoded, so an emitter at 0.9 V still leaves the mirror saturated at 1.62 V. Current:
+  10 (iref) + 20 (emitters) + 10 (idac) + 5 (vbn) + 2.5 + 2.5 (vbpc, vbnc) = 50 uA.
+- kaht_insw: at ss_cold the emitter sits at 0.86 V and a 1.62 V gate leaves 0.76 V of VGS against an lvt
+  threshold of about 0.5 V; a standard nfet_01v8 with its body on vss (0.8-0.93 V with body effect) or a
+  pfet_01v8 (|VT| over 1.1 V) would be off. W/L = 20/0.5 gives a few hundred Ohm, about 0.05% of R1; the
+  switches carry only R1's current (tens of nA), so their drop is microvolts.
+- kaht_dac: a unit whose bit is 1 sends I_u into fn, one whose bit is 0 into fp, so I(fp) - I(fn) =
+  (63 - 2c) I_u and codes 31 and 32 average to zero; half moves I_u/2 from fn to fp. The input-referred step
+  is 2 I_u / gm1; gm1 moves with 1/T and process, so I_u comes from a replica of the input device at its
+  inversion level with a fixed V_x = idac x R_x, and the step in mV follows V_x, not gm1. The replica's
+  gates sit at 0.64 V: the tail keeps 0.19 V over its Vdsat at ss_cold, the replica 0.23 V over its own at
+  ff_hot. The master's drain vbu runs 0.33 V (ss_cold) to 0.95 V (ff_hot), which moves I_u by -2% to +2%;
+  with the replica's compression the step per mV of V_x spans -1.4% to +3.4% about tt. idac's own mismatch
+  (1.5%, 1 sigma) goes one to one into the step. Current from vdd, idac apart: 8.7-12.5 uA over the corners.
+- kaht_cmp: each preamplifier stage gives (gm/I)(I x R) with I x R = 0.33 V; gm/I of a wide nfet_01v8 in weak
+  inversion is about 25 /V at 27 C and 20 /V at 125 C, so a stage gives 6-7.5 and two give over 20 at every
+  corner, where one would need I x R over 0.9 V. The first pair sets the offset: 4.75 mV um / sqrt(W L) for
+  the pair, 0.3 mV at 250 um^2 (0.35 mV measured over 60 samples, loads and stage 2 included); the lvt device
+  would need 2.6 times the area. The input hangs about 1.5 pF a side differential and 0.43 pF common mode on
+  the amplifier. Static current 15 uA; the latches draw only while switching.
