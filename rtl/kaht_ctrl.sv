@@ -1,18 +1,11 @@
-// kaht_ctrl: the power-up offset search of Kaht (successive approximation over the 6-bit trim).
-//
-// en low: reset; the amplifier's inputs are shorted (cal = 1), the half-step cell is on (half = 1), the trim
-// code is the mid code 32 (the trial of bit 5) and done is low. After en rises:
-//   1. 16 cycles for the bias and the common-mode loop to settle (start-up is under 100 us; 160 us at 100 kHz);
-//   2. for bits 5..0: the trial bit is set, 4 cycles let the output settle (tau = R2 C2, up to about 6.7 us),
-//      then cmp_clk is high for one cycle; at its end the comparator's decision is read: cmp = 1 (output still
-//      positive) keeps the bit, since a higher code moves the output down; cmp = 0 clears it;
-//   3. half = 0 with the inputs still shorted, for 4 cycles (the residual offset is read here);
-//   4. cal = 0 (the inputs are released), 4 cycles for the output to settle, then done = 1.
-// The code is held until en falls. The search takes 16 + 6 x 5 + 4 + 4 = 54 cycles.
+// ==============================================================================
+// kaht_ctrl.sv
+// Power-up offset search over the 6-bit trim
+// ==============================================================================
 `timescale 1ns / 1ps
 module kaht_ctrl (
     input  logic       clk,
-    input  logic       en,       // active high; low resets the controller (asynchronous)
+    input  logic       en,       // low resets, asynchronously
     input  logic       cmp,      // comparator: 1 when outp > outn
     output logic [5:0] trim,     // trim code to the DAC (b5 .. b0)
     output logic       cal,      // 1: amplifier inputs shorted to one emitter
@@ -34,6 +27,7 @@ module kaht_ctrl (
     S_DONE
   } state_t;
 
+  // A higher code moves the output down, so cmp = 1 (still positive) keeps the bit on trial.
   state_t     state;
   logic [4:0] count;  // cycles spent in the present state
   logic [2:0] index;  // the bit on trial

@@ -1,8 +1,10 @@
-// kaht_ctrl_cosim: kaht_ctrl with one input vector and one output vector, for ngspice's d_cosim.
-// (A .v name: ngspice vlnggen names its library after the first .v file it is given.)
-// d_cosim maps the first node of an instance's bracket list to the vector's top bit, on both sides:
-//   inputs  [clk en cmp]                          -> din[2:0]
-//   outputs [b5 b4 b3 b2 b1 b0 cal half cmp_clk done] -> dout[9:0]
+// ==============================================================================
+// kaht_ctrl_cosim.v
+// kaht_ctrl with one input and one output vector for d_cosim
+// ==============================================================================
+// Named .v because ngspice vlnggen names its library after the first .v file. d_cosim maps the first node
+// of an instance's bracket list to the vector's top bit: [clk en cmp] and
+// [b5 b4 b3 b2 b1 b0 cal half cmp_clk done].
 `timescale 1ns / 1ps
 module kaht_ctrl_cosim (
     input  logic [2:0] din,

@@ -142,7 +142,7 @@ resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, n
   series with each R2, drawn in the same row, mirrored at its ends. R2/R1 rises about 0.27%. Gain over 20
   samples: 9.961-9.994 at ss_cold, 9.954-9.986 at tt, 9.935-9.970 at ss_hot, 9.937-9.970 at ff_hot (all within
   9.92-10.08). Whole bench, nominal: err_pct 1.035 (ss_cold), 1.328 (tt), 1.527 (ss_hot), 1.818 (ff_hot), all
-  within +/-2.0%. Schematic, `signoff sim signoff/kaht.toml gain|whole --corner X` of 2026-12-25 14:20 UTC.
+  within +/-2.0%. Schematic, `signoff sim signoff/kaht.toml gain|whole --corner X` of 2026-12-25 13:51-13:55 UTC.
   The function error at typical moves from 1.06% to 1.33% (row function_typ, limit 2.02%): the gain and the
   function share one margin, and the kit's PNP excess sets the function's side of it.
 
