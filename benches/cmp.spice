@@ -1,20 +1,8 @@
-* Kaht comparator bench: kaht_cmp driven as from the amplifier's outputs, clocked through a kit buffer
-*
-* Prints: preamp_gain, preamp_gain1, preamp_gain2 (DC, differential, at the preamp's null),
-* preamp_vout_cm_v (stage 2 output CM, the StrongARM's input), preamp_offset_mv (input-referred, shorted
-* inputs), cmp_offset_mv (whole comparator, latch included, from a clocked staircase), t_dec_ns (clock edge
-* at the cell's pin to q at 1 mV), wrong_decisions (16 clocked decisions: +/-0.5, +/-1, +/-5 mV after
-* +/-150 mV and +/-720 mV), idd_cmp_ua (idle, clk low, from a transient), cin_dm_ff and cin_cm_ff (input
-* capacitance a side, differential and common mode, clk low), preamp_noise_uv_est (input-referred rms noise,
-* an estimate from .noise: ngspice's devices are silent in transient), tail1_vds_mv (stage 1's sink headroom),
-* latch_offset_mv (the comparator's threshold less the preamp's), idd_clocked_ua (mean over clocked cycles).
-*
-* Drive: vcm = vdd/2 and a differential vd, each side through 10 kOhm with 2 pF to ground at the pin (the
-* amplifier's output with its ADC load). Clock: 1 ns edges through sky130_fd_sc_hd__buf_2 at transistor level.
-* Bias: kaht_bias, fed from the chip's reference as the project models it (benches/iref.spice: 1.2 V bandgap
-* over res_high_po, 10 MOhm source resistance), so I x R in the preamp's loads holds as on the chip.
-* The clocked inputs are centred on the preamp's own null (vtrim, from the DC run), so that the +/-0.5 mV
-* decisions test resolution, not the offset, which cmp_offset_mv reports.
+Kaht cmp: comparator preamplifier, offset and decisions
+* ==============================================================================
+* cmp.spice
+* Comparator gain, offset, decisions and input load
+* ==============================================================================
 
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice

@@ -1,19 +1,22 @@
-* cmrr: DC common-to-differential conversion at the emitters' operating point, through the bench balun
-* The input balun's c is stepped by -/+ 50 mV about the emitters' common mode (Acd), and its d by -/+ 5 mV
-* (Add), all with 10 x delta-VBE at the output. cm_to_dm = Acd / Add (signed); cmrr_db = 20 log10 |Add/Acd|.
-* Include
+Kaht cmrr: DC common-to-differential conversion through the bench balun
+* ==============================================================================
+* cmrr.spice
+* DC common-to-differential conversion
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
 .include pins.spice
 .include emitter_rig.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(cin)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
+* d stepped -/+ 5 mV for Add, then c -/+ 50 mV for Acd
 alterparam code=32
 alterparam vt=-5m
 reset

@@ -1,19 +1,8 @@
-kaht dac bench: trim DAC step, reach, DNL, half step and supply, against the input device's gm1
-* The DAC runs on kaht_bias, fed as the chip feeds it (benches/iref.spice: 1.2 V over res_high_po, copied into
-* iref with 10 MOhm). The emitter outputs drive the PNP pair; e1, the amplifier's input common mode, sets the
-* gate of a copy of one amplifier input device (gm1), whose 25 uA come as in kaht_amp: half of its tail, a
-* plain vbp copy (pfet_01v8 w=40 l=2 in 8 um fingers), so gm1 moves with iref as the amplifier's does. A second
-* copy at a fixed 25 uA bench current gives step_i25_mv, the step against a gm1 that does not follow iref.
-* fp and fn are held at 0.3 V, the folding nodes' level, each through a 0 V reading. The code sweeps 0..63
-* on a source decoded into 0/vdd levels, which reach the pins through 1 kOhm and the kit's
-* sky130_fd_sc_hd__buf_1, as from the controller.
-* Figures: step_na (mean of 2 I_u over the 63 steps), step_mv (= step_na / gm1), range_pos_mv and
-* range_neg_mv (reach from the mean of codes 31 and 32 to codes 0 and 63), dnl_3132_lsb (31-to-32 step
-* against the mean step, minus 1), dnl_max_lsb (worst of the 63 steps), half_lsb (half high minus half low,
-* at code 32, in steps), vx_mv, replica_offset_pct (the replica pair's input offset in % of V_x: the kit draws
-* lvt mismatch as a threshold shift alone, so the offset is the pair's threshold difference), idd_dac_ua (the
-* DAC's own supply current, idac apart); sat_*_mv: VDS - Vdsat of a unit source, the replica's tail, the
-* replica (b side) and the master's NMOS feed (no), the headroom at the corner.
+Kaht dac: trim DAC step, reach, DNL and half step
+* ==============================================================================
+* dac.spice
+* Trim DAC step, reach, DNL and half step
+* ==============================================================================
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice
 .include ../cells/kaht_dac.spice

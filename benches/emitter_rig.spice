@@ -1,13 +1,13 @@
-* The emitter rig of the gain and cmrr benches: the real bias and PNP pair set the operating point (the
-* emitters' common mode and 10 x delta-VBE at the output), and an input balun hands it to the switches with a
-* test step on d (vt) and on c (vct). Its d and c follow the emitters (B sources: the bench's copies), and a
-* resistor of kT/(q 10 uA) a side gives back the emitters' own source resistance, 2 kT/(q I_E) differential.
-* The rest of the sensor (kaht_chain) runs in run mode (cal low) at the mid code with the half-step off.
+* ==============================================================================
+* emitter_rig.spice
+* Emitter drive of the gain and cmrr benches
+* ==============================================================================
 .param vt=0 vct=0
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 0 kaht_pnp
+* d and c copy the emitters; kT/(q 10 uA) a side gives back their source resistance
 bind din 0 v = v(e1) - v(e8) + {vt}
 binc cin 0 v = (v(e1) + v(e8)) / 2 + {vct}
 xbi din cin e1s e8s kaht_balun

@@ -1,19 +1,22 @@
-* gain: closed-loop differential gain at the emitters' operating point, through the bench balun
-* Two DC points, the input balun's d stepped by -/+ 5 mV about 10 x delta-VBE, the emitters' source resistance
-* in series; gain = change of the output balun's vd / 10 mV.
-* Include
+Kaht gain: closed-loop differential gain through the bench balun
+* ==============================================================================
+* gain.spice
+* Closed-loop differential gain at the operating point
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
 .include pins.spice
 .include emitter_rig.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(din) v(cin)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
+* the input balun's d stepped -/+ 5 mV about 10 x delta-VBE
 alterparam code=32
 alterparam vt=-5m
 reset

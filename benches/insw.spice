@@ -1,18 +1,24 @@
-* insw: on-resistance of the three input switches at the emitters' real operating point [R4]
-* Include
+Kaht insw: input switch on-resistance at the emitters
+* ==============================================================================
+* insw.spice
+* Input switch on-resistance
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice
 .include ../cells/kaht_insw.spice
 .include iref.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-5
-* Force: supply, the reference current, cal through a kit buffer from a source with 1 ns edges
+* ---- force -------------------------------------------------------------------------------------------------
+* supply, the reference current, cal through a kit buffer from a source with 1 ns edges
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 .param calon=0
 vcal calsrc 0 {calon*vdd}
 xbcal calsrc 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
-* DUT: bias, PNPs, switches; each switched node carries a 100 nA test current to ground, about what R1
+* ---- dut ---------------------------------------------------------------------------------------------------
+* bias, PNPs, switches; each switched node carries a 100 nA test current to ground, about what R1
 * takes, read by a 0 V source
 xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 0 kaht_pnp
@@ -22,9 +28,9 @@ vsp isp0 0 0
 isn sn isn0 100n
 vsn isn0 0 0
 vidac idac 0 0.6
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(e1) v(e8) v(sp) v(sn) i(vsp) i(vsn)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 op

@@ -1,7 +1,7 @@
-* The chip's reference current as the bench models it (architecture, "Reference input" [R5]): a 1.2 V
-* bandgap voltage over the kit's res_high_po resistor (120 kOhm: 10 uA at 27 C), mirrored into the IP's iref
-* pin with a 10 MOhm source resistance. The current copy is the bench's (an F source): it is the chip's bias
-* generator, outside the IP. Instance: x_ref vdd vss iref kaht_iref_src
+* ==============================================================================
+* iref.spice
+* Chip reference current, bandgap over res_high_po
+* ==============================================================================
 .subckt kaht_iref_src vdd vss iref
 * the bandgap voltage, following the supply until it reaches 1.2 V (for start-up benches)
 bbg bg vss v = {min(1.2, max(0, v(vdd, vss) - 0.3))}

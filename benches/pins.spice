@@ -1,6 +1,8 @@
-* The controller's outputs held on pins, for the DC benches: the trim code (code), the input short (calon)
-* and the half-step (halfon) as parameters that a deck's control block changes with alterparam. Each pin is
-* driven through 500 Ohm, as a small standard cell's output; the comparator's clock is held low.
+* ==============================================================================
+* pins.spice
+* Controller outputs held on pins
+* ==============================================================================
+* each pin through 500 Ohm, as a small standard cell's output; the comparator clock held low
 .param code=32 calon=0 halfon=0
 vpb5 pb5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vpb4 pb4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}

@@ -1,21 +1,24 @@
-* ratio_dc: the trim code held on the pins (parameter code, set by benches/ratio.py from the whole run at
-* 27 C), inputs released, half-step off; DC at -40, 27 and 125 C; the output read at the balun's d.
-* Include
+Kaht ratio_dc: output at -40, 27 and 125 C with the trim code held
+* ==============================================================================
+* ratio_dc.spice
+* Output at -40, 27 and 125 C with a code held
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
 .include pins.spice
-* Force
+* ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
-* DUT
+* ---- dut ---------------------------------------------------------------------------------------------------
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 .include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)
 .nodeset v(xdut.xchain.xcmp.sq)=0 v(xdut.xchain.xcmp.sqb)={vdd}
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 alterparam calon=0

@@ -1,13 +1,16 @@
-* startup: the bias and the output common mode from a supply ramp of 0 to vdd in 10 us, the reference current
-* with it; settle_us = the last time that either emitter current or the output common mode is more than 1%
-* from its final value. The controller is held in reset (en low): cal high, half high, code 32.
-* Include
+Kaht startup: bias and output common mode from a supply ramp
+* ==============================================================================
+* startup.spice
+* Bias and output common-mode start-up
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
-* Force: the supply ramp; the controller's reset outputs rise with the supply through 500 Ohm
+* ---- force -------------------------------------------------------------------------------------------------
+* the supply ramp; the controller's reset outputs rise with the supply through 500 Ohm
 vdd vdd 0 pwl(0 0 10u {vdd})
 xref vdd 0 iref kaht_iref_src
 bpin pin 0 v = v(vdd)
@@ -20,13 +23,13 @@ rb2 b2 0 500
 rb1 b1 0 500
 rb0 b0 0 500
 rclk cmp_clk 0 500
-* DUT
+* ---- dut ---------------------------------------------------------------------------------------------------
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(cout) @m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xme8c.msky130_fd_pr__pfet_01v8_lvt[id]
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 10n 200u 0 50n

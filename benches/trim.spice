@@ -1,27 +1,30 @@
-* trim: the trim DAC's reach and the offset before trim, kaht_analog in calibration with the half-step off
-* Input-referred = differential output / 11 (both R1 ends on e1: the noise gain 1 + R2/R1). Codes 0, 31, 32
-* and 63; the mid point is the mean of codes 31 and 32.
-* Include
+Kaht trim: trim reach, step and offset before trim
+* ==============================================================================
+* trim.spice
+* Trim reach, step and offset before trim
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
 .include pins.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-5
-* Force
+* ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
-* DUT
+* ---- dut ---------------------------------------------------------------------------------------------------
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)
 .nodeset v(xdut.xchain.xcmp.sq)=0 v(xdut.xchain.xcmp.sqb)={vdd}
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
+* input-referred = differential output / 11; the mid point is the mean of codes 31 and 32
 alterparam calon=1
 alterparam halfon=0
 alterparam code=0

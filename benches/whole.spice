@@ -1,14 +1,20 @@
-* whole: Kaht on transistors with its controller (Verilator through d_cosim): power-up, calibration, release
-* Include
+Kaht whole: power-up, calibration and release with the controller in d_cosim
+* ==============================================================================
+* whole.spice
+* Whole sensor with its controller, power-up to release
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
-* Options
+* ---- options -----------------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
-* Parameters: the clock (100 kHz) and the enable time. The run ends at 640 us (tran below): en at 30 us,
+* ---- parameters --------------------------------------------------------------------------------------------
+* the clock (100 kHz) and the enable time. The run ends at 640 us (tran below): en at 30 us,
 * the search's 54 cycles, and 6 more cycles after done.
 .param tclk=10u ten=30u
-* Force: supply ramp 0 to vdd in 10 us, the reference current with it, clock and enable with 1 ns edges
+* ---- force -------------------------------------------------------------------------------------------------
+* supply ramp 0 to vdd in 10 us, the reference current with it, clock and enable with 1 ns edges
 * through a 1 kOhm source impedance
 vdd vdd 0 pwl(0 0 10u {vdd})
 xref vdd 0 iref kaht_iref_src
@@ -18,7 +24,8 @@ cclk clk 0 5f
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren ens en 1k
 cen en 0 5f
-* DUT: the analog blocks, the controller in d_cosim, and bridges with explicit delays
+* ---- dut ---------------------------------------------------------------------------------------------------
+* the analog blocks, the controller in d_cosim, and bridges with explicit delays
 xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 aadc [clk en cmp] [dclk den dcmp] tologic
 .model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
@@ -42,9 +49,9 @@ rcclk cclks cmp_clk 500
 * logic threshold of the measures
 btk tk 0 v = temper
 vmid mid 0 {vdd/2}
-* Save
+* ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(cmp) i(vdd) v(tk) v(mid) v(en)
-* Control
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 20n 640u 0 100n
