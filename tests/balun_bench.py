@@ -1,3 +1,7 @@
+# ==============================================================================
+# balun_bench.py
+# ngspice runner for the bench balun tests
+# ==============================================================================
 """Runs the bench balun in ngspice and compares what it does with its relations.
 
 vd = vp - vn, vc = (vp + vn)/2, id = (ip - in)/2, ic = ip + in, where ip and in flow out of the circuit under

@@ -1,3 +1,7 @@
+# ==============================================================================
+# test_balun.py
+# Bench balun against its relations in ngspice
+# ==============================================================================
 """The bench balun against its relations, in real ngspice runs (inputs in tests/cases/balun_cases.csv)."""
 
 import csv

@@ -1,4 +1,8 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# results_table.py
+# README results table from a signoff run
+# ==============================================================================
 """Writes the results table of README.md from a whole `signoff run` (its spec/values.csv).
 
 Usage: python3 tools/results_table.py build/signoff/kaht "RUN NAME"
