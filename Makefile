@@ -7,8 +7,13 @@ CORNERS := tt ss_cold ss_hot ff_hot
 SAMPLES := 8
 SO := build/rtl/kaht_ctrl_cosim.so
 RTL := rtl/kaht_ctrl_cosim.v rtl/kaht_ctrl.sv
+CROSSINGS_CONFIG := crossings/kaht_crossings.toml
+CROSSINGS := ss_cold_hv:-40 ff_hot_lv:125 ss_rlow_cold:-40 ss_rlow_hot:125 ff_rhigh_cold:-40 ff_rhigh_hot:125
+CROSSING_BENCHES := insw dac cmp loop gain startup
+LAYOUT := build/layout/kaht_pnp.mag build/layout/kaht_rfb.mag
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ corners test rtl tools layout model sweep-cal clean
+.PHONY: all typ corners crossings test rtl draw tools layout model sweep-cal clean
 
 all: typ
 
@@ -18,6 +23,7 @@ tools:
 	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH"; exit 1; }
 	@command -v verilator >/dev/null || { echo "make: verilator is not on PATH (ngspice vlnggen needs it)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH (the project's sign-off command)"; exit 1; }
+	@for tool in magic netgen klayout; do command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH (the core's layout and its sign-off)"; exit 1; }; done
 
 # The controller as a shared library for d_cosim, built from source with ngspice's Verilator script.
 rtl: $(SO)
@@ -26,14 +32,29 @@ $(SO): $(RTL) | tools
 	cd build/rtl && rm -rf kaht_ctrl_cosim_obj_dir && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $(SO) || { echo "make: ngspice vlnggen made no $(SO); see build/rtl/vlnggen.log"; exit 1; }
 
+# The drawn core from its script, into build/layout (built, never committed).
+draw: $(LAYOUT)
+$(LAYOUT) &: layout/kaht_core.tcl | tools
+	@mkdir -p build/layout
+	$(MAGIC) layout/kaht_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT); do test -f $$cell || { echo "make: layout/kaht_core.tcl made no $$cell"; exit 1; }; done
+
+# The core's sign-off (DRC, LVS, extraction, its own rows), then the extracted core in the gain, cmrr and
+# whole benches at typical.
+layout: $(SO) $(LAYOUT) | tools
+	signoff run signoff/kaht_core.toml
+	@for bench in gain cmrr whole; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(OUT)/layout-$$bench || exit 1; \
+	done
+
 # The whole sensor at 27 C: the trim code that the controller finds, then that code held on the pins and
 # the output at -40, 27 and 125 C.
-typ: $(SO) | tools
+typ: $(SO) $(LAYOUT) | tools
 	signoff sim $(CONFIG) ratio --corner tt --out $(OUT)/typ
 
 # The whole sensor at every corner and in a fixed-seed mismatch run; offset before (trim bench, mid code)
 # and after (whole bench, after the search) trim.
-corners: $(SO) | tools
+corners: $(SO) $(LAYOUT) | tools
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) whole --corner $$corner --out $(OUT)/whole-$$corner || exit 1; \
 	  signoff sim $(CONFIG) trim --corner $$corner --out $(OUT)/trim-$$corner || exit 1; \
@@ -41,8 +62,23 @@ corners: $(SO) | tools
 	signoff sim $(CONFIG) whole --corner tt --samples $(SAMPLES) --out $(OUT)/whole-mismatch
 	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) --out $(OUT)/trim-mismatch
 
+# Each block's shortest bench once at each crossing, outside CI, two runs at a time: kaht_insw (insw), kaht_dac
+# (dac), kaht_cmp (cmp), kaht_amp (loop), kaht_pnp and kaht_rfb (gain), kaht_bias and the chain (startup).
+# Each run is held at its crossing's temperature with --at, since the loop's rows would otherwise repeat it at
+# -40, 27 and 125 C. Every run is made and tabulated; make fails at the end if any of them failed.
+crossings: $(LAYOUT) | tools
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; \
+	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo $$bench $${crossing%%:*} $${crossing#*:}; \
+	done; done | xargs -P 2 -L 1 sh -c 'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --at temp=$$2 --samples 0 -j 1 \
+	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || { echo "make crossings: $$0 failed at $$1"; exit 1; }' \
+	  || status=1; \
+	python3 tools/crossings_table.py $(CROSSING_BENCHES) > build/crossings/table.rst || status=1; \
+	cat build/crossings/table.rst; exit $$status
+
 # pytest, then every configuration in signoff/, then the list of what is not yet met or built.
-test: $(SO) | tools
+test: $(SO) $(LAYOUT) | tools
 	cd tests && python3 -m pytest -q
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -50,7 +86,7 @@ test: $(SO) | tools
 	done; \
 	echo "== signoff/pending: rows not yet met and parts not yet built"; cat signoff/pending; exit $$status
 
-layout model sweep-cal:
+model sweep-cal:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:

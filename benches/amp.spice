@@ -1,36 +1,39 @@
-* amp: kaht_amp at the corner's operating point, in its feedback network (kaht_rfb), biased by kaht_bias
-* The rig (benches/amp_rig.spice) drives the emitter side as the PNPs would, loads the outputs with the ADC's
-* 2 pF and the comparator, and stands in for the trim DAC with about 3 uA into each folding node.
-* Runs: (1) the operating point; (2) AC at 1 Hz about it for the DC loop gain; (3, 4) the DAC stand-in at its
-* extremes, 7.5 uA into one folding node and about none into the other, with the drive moved so that the trim
-* cancels an offset and the output is back at 10 x delta-VBE; (5) a DC sweep of the emitters' common mode.
-* Figures: gm1_ms (the input devices' gm, mean of the two), loop_gain (open-loop gain / 11 at DC with every load:
-* vout_dm / (v(vip) - v(vin)) at 1 Hz, over 11), gain_cl (DC, output over v(sp) - v(sn) at kaht_rfb's pins) and
-* gain_src (over the drive, the 2.6 kOhm included), tail_headroom_mv (tail Vds - Vdsat), vocm_mv, idd_amp_ua,
-* the Vds - Vdsat margins of every current source and cascode (m_*_mv), the worst as margin_min_mv (mid code)
-* and margin_dac_mv (the two DAC extremes), and the tail's and input devices' margins at the ends of the input
-* CM budget (tail_margin_cm950_mv, in_margin_cm450_mv).
+Kaht amp: kaht_amp at the operating point, in its feedback network
+* ==============================================================================
+* amp.spice
+* Amplifier operating point, loop gain and headroom margins
+* ==============================================================================
+
+* ---- include -----------------------------------------------------------------------------------------------
 .include ../cells/kaht_bias.spice
 .include ../cells/kaht_pnp.spice
 .include ../cells/kaht_rfb.spice
+.include ../cells/kaht_amp_core.spice
+.include ../cells/kaht_amp_fb.spice
 .include ../cells/kaht_amp.spice
 .include ../cells/kaht_cmp.spice
 .include iref.spice
 .include amp_rig.spice
 
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-* the drive's AC test input for loop_gain
+* ---- force -------------------------------------------------------------------------------------------------
+* AC test input for loop_gain
 vacp ep ep1 dc 0 ac 0.5
 vacn en en1 dc 0 ac -0.5
-* the amplifier, on its own supply read by a 0 V source
+
+* ---- dut ---------------------------------------------------------------------------------------------------
+* supply read by a 0 V source
 vidd vdd vdda 0
 xdut vdda 0 vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
 
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* operating point at mid code
 op
-* ---- operating point at the DAC's mid code
 let gmp = @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmn = @m.xdut.xcore.xmin.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm1_ms = 1e3 * (gmp + gmn) / 2
@@ -43,7 +46,7 @@ let gain_cl = (v(outp) - v(outn)) / (v(sp) - v(sn))
 let gain_src = (v(outp) - v(outn)) / (v(ep) - v(en))
 let idd_amp_ua = 1e6 * i(vidd)
 let vfold_mv = 1e3 * (v(fp) + v(fn)) / 2
-* Vds - Vdsat (mV) of each current source and cascode (pfet values are magnitudes)
+* Vds - Vdsat of each source and cascode
 let tail_headroom_mv = 1e3 * (abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_psrc_mv = 1e3 * min(abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_pcas_mv = 1e3 * min(abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -59,14 +62,16 @@ let i_out_ua = 1e6 * @m.xdut.xcore.xmqp.msky130_fd_pr__pfet_01v8_lvt[id]
 print gm1_ms vd_in_mv vcm_in_mv vout_dm_mv vocm_mv gain_cl gain_src idd_amp_ua vfold_mv
 print tail_headroom_mv m_psrc_mv m_pcas_mv m_ncas_mv m_sink_mv m_csink_mv m_in_mv m_cmfb_mv m_boost_mv margin_min_mv
 print i_csink_ua i_out_ua
-* ---- DC loop gain: AC at 1 Hz about the same operating point
+
+* DC loop gain, AC at 1 Hz
 ac lin 1 1 1
 let aol = real((v(outp) - v(outn)) / (v(vip) - v(vin)))
 let loop_gain = aol / 11
 print loop_gain
-* ---- the DAC at its extremes: 7.5 uA into fp and about none into fn, then the other way. A trim this large
-* stands for an offset that it cancels: the drive is moved by -(change of the output)/10, so the output comes
-* back to 10 x delta-VBE and the margins are those of a trimmed amplifier at full output.
+
+* DAC at its extremes, 7.5 uA each way
+* The drive is moved by minus a tenth of the output's change, because a trim this large only occurs against
+* an offset that it cancels. The output then returns to 10 x delta-VBE, as in a trimmed amplifier.
 alterparam wdp=12
 alterparam wdn=0.42
 reset
@@ -103,9 +108,8 @@ let vout_dac_mv = 1e3 * (v(outp) - v(outn))
 let trim_dac_mv = 1e3 * op2.vos1 / 1.1
 let dac1_ua = op3.dac1_ua
 print dac1_ua dac2_ua trim_dac_mv vout_dac_mv margin_dac_mv
-* ---- input common-mode range at full output: the emitters' common mode swept (vcx). Printed: the tail's
-* Vds - Vdsat at an amplifier input CM of 0.95 V and the input devices' (worst of two) at 0.45 V, the ends of
-* the budget's input range
+
+* input CM range 0.45-0.95 V at full output
 alterparam wdp=4
 alterparam wdn=4
 alterparam vos=0

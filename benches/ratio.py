@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""ratio: the whole sensor calibrates at 27 C (benches/whole.spice, the controller in d_cosim); the code that it
-finds is then held on the pins in DC runs at -40, 27 and 125 C (benches/ratio_dc.spice).
-
-A command bench of signoff: it simulates the cells of $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, works
-in $SIGNOFF_DIR, prints "name = number" lines, and exits non-zero when either simulation fails or a figure is
-missing. The two decks are the project's own benches; only their cell includes are swapped for the netlist."""
+# ==============================================================================
+# ratio.py
+# Code found at 27 C, held at three temperatures
+# ==============================================================================
 
 import os
 import re
@@ -14,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+LEVELS = ("kaht_amp.spice", "kaht_analog.spice")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!?$")
 
 
@@ -25,7 +24,8 @@ def deck(name, header, netlist, extra=""):
         match = re.match(r"\.include\s+(\S+)", line)
         if match and match[1] == "cells.spice":
             body.append(f'.include "{netlist}"')
-            body.append(f'.include "{ROOT / "cells" / "kaht_analog.spice"}"')
+            for level in LEVELS:
+                body.append(f'.include "{ROOT / "cells" / level}"')
         elif match:
             body.append(f'.include "{(BENCHES / match[1]).resolve()}"')
         elif line.startswith(".control"):

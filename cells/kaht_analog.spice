@@ -1,18 +1,21 @@
-* kaht_analog: the seven analog blocks of Kaht joined, with the kit's hd buffers on the logic inputs.
-* Not a listed cell: benches .include it after the leaf cells' own files (cells/kaht_*.spice), and signoff
-* simulates each leaf's netlist. Two levels, so that benches can reach the emitters:
-*   kaht_chain:  everything after the emitters (switches, feedback resistors, amplifier, DAC, comparator and
-*                the buffers), with e1 and e8 as ports;
-*   kaht_analog: kaht_bias and kaht_pnp feeding kaht_chain (ports of the architecture's plan).
-* Inner nets: sp, sn (switched R1 ends), vip, vin (amplifier inputs), fp, fn (folding nodes, where the DAC
-* adds its current), q (the comparator's latch), *_i (the buffered logic lines).
+* ==============================================================================
+* kaht_analog.spice
+* Analog blocks of Kaht joined, with the logic buffers
+* ==============================================================================
+* Include this file after the leaf cells' files and keep it out of the cell list, because signoff must
+* simulate each leaf's own netlist.
+
+* ---- kaht_chain --------------------------------------------------------------------------------------------
 .subckt kaht_chain vdd vss e1 e8 idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
+
+* analog blocks
 xinsw vdd vss cal_i e1 e8 sp sn kaht_insw
 xrfb sp sn vip vin outp outn vss kaht_rfb
 xamp vdd vss vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
 xdac vdd vss idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
 xcmp vdd vss outp outn cmp_clk_i q vbn vbnc kaht_cmp
-* the kit's buffers between the controller and the analog blocks (ports A VGND VNB VPB VPWR X)
+
+* kit buffers (A VGND VNB VPB VPWR X)
 xbcal cal vss vss vdd vdd cal_i sky130_fd_sc_hd__buf_1
 xbhalf half vss vss vdd vdd half_i sky130_fd_sc_hd__buf_1
 xbb5 b5 vss vss vdd vdd b5_i sky130_fd_sc_hd__buf_1
@@ -23,13 +26,15 @@ xbb1 b1 vss vss vdd vdd b1_i sky130_fd_sc_hd__buf_1
 xbb0 b0 vss vss vdd vdd b0_i sky130_fd_sc_hd__buf_1
 xbclk cmp_clk vss vss vdd vdd cmp_clk_i sky130_fd_sc_hd__buf_2
 xbq q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
-* estimated wire loads: the logic lines run about 200 um from the controller's edge (met2, 0.04 fF/um)
+
+* estimated wire loads, 200 um of met2
 cwcal cal_i vss 8f
 cwhalf half_i vss 8f
 cwclk cmp_clk_i vss 8f
 cwq q vss 8f
 .ends kaht_chain
 
+* ---- kaht_analog -------------------------------------------------------------------------------------------
 .subckt kaht_analog vdd vss iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
 xbias vdd vss iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 vss kaht_pnp

@@ -1,0 +1,332 @@
+# ==============================================================================
+# kaht_core.tcl
+# Drawn core: PNP centroid array and feedback resistor row
+# ==============================================================================
+
+# ---- drawing helpers -------------------------------------------------------------------------------------------
+
+# A value in um on Magic's 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc set_box {x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc paint_square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# ---- kaht_pnp --------------------------------------------------------------------------------------------------
+
+namespace eval pnp {
+    variable pitch    6.44    ;# the kit's array step: collector rings abut
+    variable size     6.70
+    variable centre   3.35    ;# emitter centre from the unit's corner
+    variable units    5
+    variable width    1.0     ;# strap and port width
+    variable tie      0.5     ;# dummy tie contact
+}
+
+proc pnp::emitter {i j} {
+    variable pitch
+    variable centre
+    return [list [expr {$i * $pitch + $centre}] [expr {$j * $pitch + $centre}]]
+}
+
+# Strap from one emitter centre to another
+proc pnp::strap {layer i0 j0 i1 j1} {
+    variable width
+    lassign [emitter $i0 $j0] x0 y0
+    lassign [emitter $i1 $j1] x1 y1
+    set half [expr {$width / 2.0}]
+    paint_box $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+                     [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# Square ring through the emitters of units low..high on each side
+proc pnp::ring {layer low high} {
+    strap $layer $low  $low  $high $low
+    strap $layer $low  $high $high $high
+    strap $layer $low  $low  $low  $high
+    strap $layer $high $low  $high $high
+}
+
+proc draw_kaht_pnp {} {
+    namespace upvar pnp pitch pitch units units size size width width tie tie
+    set middle [expr {$units / 2}]
+    set last   [expr {$units - 1}]
+    set top    [expr {$last * $pitch + $size}]
+    load kaht_pnp
+
+    # units
+    for {set j 0} {$j < $units} {incr j} {
+        for {set i 0} {$i < $units} {incr i} {
+            set x [expr {$i * $pitch}]
+            set y [expr {$j * $pitch}]
+            set_box $x $y $x $y
+            magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 q_${i}_${j}
+
+            # base ring to collector ring
+            paint_box locali [expr {$x + 0.50}] [expr {$y + 3.00}] [expr {$x + 1.10}] [expr {$y + 3.70}]
+        }
+    }
+
+    # e8: the eight emitters round the centre
+    pnp::ring metal1 [expr {$middle - 1}] [expr {$middle + 1}]
+
+    # dummy emitters, tied to the collector rings between dummies
+    pnp::ring metal1 0 $last
+    for {set k 0} {$k < $last} {incr k} {
+        foreach {i j di dj} [list $k 0 1 0  $k $last 1 0  0 $k 0 1  $last $k 0 1] {
+            lassign [pnp::emitter $i $j] x y
+            paint_square viali [expr {$x + $di * $pitch / 2}] [expr {$y + $dj * $pitch / 2}] $tie
+        }
+    }
+
+    # ports on metal2 up to the top edge: e1 from the centre, e8 from its ring, vss from the dummies
+    set half [expr {$width / 2.0}]
+    set index 0
+    foreach name {e1 e8 vss} {i j} [list $middle $middle  [expr {$middle - 1}] [expr {$middle + 1}]  0 $last] {
+        lassign [pnp::emitter $i $j] x y
+        paint_square via1 $x $y $width
+        paint_box metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $top
+        set_box [expr {$x - $half}] [expr {$top - $width}] [expr {$x + $half}] $top
+        label $name FreeSans 0.4um 0 0 0 c metal2
+        port make [incr index]
+    }
+    select top cell
+}
+
+# ---- kaht_rfb --------------------------------------------------------------------------------------------------
+
+namespace eval rfb {
+    variable pitch         0.83    ;# the generator's nx pitch: 0.35 poly, 0.48 space
+    variable long_l        250
+    variable short_l       12.5
+    variable track         0.8     ;# metal2 track pitch
+    variable first_track   1.2     ;# poly end to the first track
+    variable stub          0.3     ;# metal1 stub width
+    variable margin        1.0     ;# poly and outer tracks to the guard ring's centre line
+    variable ports         {sp sn vip vin outp outn vss}
+}
+
+# Columns left to right as {kind side}, the long units in 22 ABBA groups. The short units sit outside the
+# dummies, so every long unit has a long neighbour on both sides at the generator's pitch.
+proc rfb::row {} {
+    set longs {}
+    for {set position 0} {$position < 88} {incr position} {
+        lappend longs [list long [expr {$position % 4 in {0 3} ? "a" : "b"}]]
+    }
+    return [concat {{short a} {short b} {dummy -}} $longs {{dummy -} {short b} {short a}}]
+}
+
+# One side's units in series order: R1, the side's units among the eight long units at the centre, left to
+# right; then R2 from the centre out to the right end, across to the left end, and in to the centre.
+proc rfb::chain {row side} {
+    set centre [expr {([llength $row] - 1) / 2.0}]
+    lassign {} r1 right left
+    set column 0
+    foreach unit $row {
+        if {[lindex $unit 1] eq $side} {
+            if {abs($column - $centre) < 4} {
+                lappend r1 $column
+            } elseif {$column > $centre} {
+                lappend right $column
+            } else {
+                lappend left $column
+            }
+        }
+        incr column
+    }
+    return [list $r1 [concat $right $left]]
+}
+
+# Nets of both chains as {net end columns}. A chain enters its first unit at the bottom, where the buses run,
+# and each unit leaves at its other end.
+proc rfb::nets {row} {
+    set nets {}
+    foreach side {a b} ends {{sp vip outn} {sn vin outp}} {
+        lassign $ends start middle finish
+        lassign [chain $row $side] r1 r2
+        set units [concat $r1 $r2]
+        lappend nets [list $start bottom [lindex $units 0]]
+        for {set count 1} {$count <= [llength $units]} {incr count} {
+            set end [expr {$count % 2 ? "top" : "bottom"}]
+            set pins [lrange $units $count-1 $count]
+            if {$count == [llength $r1]} {
+                lappend nets [list $middle $end $pins]
+            } elseif {$count == [llength $units]} {
+                lappend nets [list $finish $end $pins]
+            } else {
+                lappend nets [list ${side}_$count $end $pins]
+            }
+        }
+    }
+    return $nets
+}
+
+# 1 if the span low..high overlaps none of the spans on a track
+proc rfb::free {spans low high} {
+    foreach span $spans {
+        if {$low <= [lindex $span 1] && $high >= [lindex $span 0]} {return 0}
+    }
+    return 1
+}
+
+proc rfb::via {x y} {
+    set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+# Metal1 from a unit's head to height y (a track or the ring), with a via onto metal2 when y is a track
+proc rfb::stub {x head y {via 1}} {
+    variable stub
+    set half [expr {$stub / 2.0}]
+    if {$y < $head} {
+        paint_box metal1 [expr {$x - $half}] [expr {$y - 0.16}] [expr {$x + $half}] [expr {$head + 0.5}]
+    } else {
+        paint_box metal1 [expr {$x - $half}] [expr {$head - 0.5}] [expr {$x + $half}] [expr {$y + 0.16}]
+    }
+    if {$via} {via $x $y}
+}
+
+proc rfb::track_line {x0 x1 y} {
+    paint_box metal2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+}
+
+proc rfb::half_length {cell} {
+    load $cell
+    select top cell
+    set saved [units]
+    units microns
+    set half [lindex [box values] 3]
+    units {*}$saved
+    return $half
+}
+
+proc draw_kaht_rfb {} {
+    namespace upvar rfb pitch pitch long_l long_l short_l short_l track track first_track first_track \
+        margin margin ports ports
+    set long  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $long_l nx 1 guard 0]
+    set short [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $short_l nx 1 guard 0]
+    set long_half  [rfb::half_length $long]
+    set short_half [rfb::half_length $short]
+    set top [expr {2 * $long_half}]
+    load kaht_rfb
+    box values 0 0 0 0
+
+    # units, bottom ends on y = 0
+    set row [rfb::row]
+    set column 0
+    foreach unit $row {
+        set x [expr {$column * $pitch}]
+        set half [expr {[lindex $unit 0] eq "short" ? $short_half : $long_half}]
+        getcell [expr {[lindex $unit 0] eq "short" ? $short : $long}] child 0 0 parent [um $x] [um $half]
+        set head($column) [expr {2 * $half}]
+        incr column
+    }
+    set last_x [expr {($column - 1) * $pitch}]
+
+    # Joins: neighbours strapped at their heads, the rest on tracks. Neighbours in a chain are long units,
+    # because the short units of one side sit at opposite ends of the row.
+    set buses [lrange $ports 0 end-1]
+    array set jumps {bottom {} top {}}
+    foreach net [rfb::nets $row] {
+        lassign $net name end pins
+        lassign $pins column_a column_b
+        if {$name in $buses} {
+            dict lappend bus_pins $name {*}$pins
+        } elseif {abs($column_a - $column_b) == 1} {
+            set left  [expr {min($column_a, $column_b) * $pitch - 0.125}]
+            set right [expr {max($column_a, $column_b) * $pitch + 0.125}]
+            if {$end eq "bottom"} {
+                paint_box metal1 $left 0.03 $right 0.45
+            } else {
+                paint_box metal1 $left [expr {$top - 0.45}] $right [expr {$top - 0.03}]
+            }
+        } else {
+            lappend jumps($end) $pins
+        }
+    }
+
+    # Tracks: each jump on the first track where it overlaps no other
+    foreach end {bottom top} {
+        set tracks {}
+        foreach pins $jumps($end) {
+            set low  [tcl::mathfunc::min {*}$pins]
+            set high [tcl::mathfunc::max {*}$pins]
+            set index 0
+            while {![rfb::free [lindex $tracks $index] $low $high]} {incr index}
+            if {$index == [llength $tracks]} {lappend tracks {}}
+            lset tracks $index [concat [lindex $tracks $index] [list [list $low $high]]]
+
+            set distance [expr {$first_track + $index * $track}]
+            set y [expr {$end eq "bottom" ? -$distance : $top + $distance}]
+            rfb::track_line [expr {$low * $pitch}] [expr {$high * $pitch}] $y
+            foreach column $pins {
+                rfb::stub [expr {$column * $pitch}] [expr {$end eq "bottom" ? 0 : $head($column)}] $y
+            }
+        }
+        set used($end) [llength $tracks]
+    }
+
+    # Port buses below the row, across its whole length
+    set index $used(bottom)
+    foreach net $buses {
+        set y [expr {-($first_track + $index * $track)}]
+        rfb::track_line 0 $last_x $y
+        foreach column [dict get $bus_pins $net] {
+            rfb::stub [expr {$column * $pitch}] 0 $y
+        }
+        set_box 0.5 [expr {$y - 0.1}] 0.7 [expr {$y + 0.1}]
+        label $net c metal2
+        port make [expr {[lsearch $ports $net] + 1}]
+        incr index
+    }
+    set bottom_y [expr {-($first_track + ($index - 1) * $track) - $margin}]
+    set top_y    [expr {$top + $first_track + ($used(top) - 1) * $track + $margin}]
+
+    # Substrate ring (vss) with metal1 on its top and bottom sides
+    set left_x  [expr {-0.175 - $margin}]
+    set right_x [expr {$last_x + 0.175 + $margin}]
+    set_box $left_x $bottom_y $right_x $top_y
+    tech unlock *
+    sky130::subconn_guard_draw
+    foreach y [list $bottom_y $top_y] {
+        set_box [expr {$left_x + 0.4}] [expr {$y - 0.085}] [expr {$right_x - 0.4}] [expr {$y + 0.085}]
+        sky130::mcon_draw horz
+    }
+    tech revert
+
+    # Dummies: both heads to the ring
+    set column 0
+    foreach unit $row {
+        if {[lindex $unit 0] eq "dummy"} {
+            rfb::stub [expr {$column * $pitch}] 0 $bottom_y 0
+            rfb::stub [expr {$column * $pitch}] $top $top_y 0
+        }
+        incr column
+    }
+    set_box 0.5 [expr {$bottom_y - 0.05}] 0.7 [expr {$bottom_y + 0.05}]
+    label vss c metal1
+    port make [llength $ports]
+    select top cell
+    return [list $long $short]
+}
+
+# ---- batch run -------------------------------------------------------------------------------------------------
+
+draw_kaht_pnp
+set units [draw_kaht_rfb]
+file mkdir build/layout
+cd build/layout
+writeall force kaht_pnp kaht_rfb {*}$units
+quit -noprompt

@@ -1,0 +1,323 @@
+# ==============================================================================
+# test_layout.py
+# Matching of the drawn core in Magic's extraction
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT   = Path(__file__).resolve().parents[1]
+LAYOUT = ROOT / "build" / "layout"
+CASES  = Path(__file__).parent / "cases"
+
+# ---- rules -----------------------------------------------------------------------------------------------------
+
+# The cases in tests/cases/ are written in Magic's 5 nm sky130 grid
+CASE_UNIT_UM = 0.005
+TOLERANCE_UM = 0.005
+PNP_PITCH_UM = 6.44
+RING         = {(dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)} - {(0, 0)}
+CHAINS       = {"A": ("sp", "vip", "outn"), "B": ("sn", "vin", "outp")}
+
+DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
+                      r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
+TERMINAL = re.compile(r'"([^"]*)"\s+-?\d+\s+\S+')
+
+
+@dataclass(eq=False)
+class Device:
+    """One device of a flat .ext, with its terminals' nets in Magic's order."""
+    model:  str
+    x:      int
+    y:      int
+    params: dict
+    nets:   tuple
+
+
+class ExtError(ValueError):
+    """The text is not a Magic extraction with devices of the kind asked for."""
+
+
+# ---- reading a flat .ext ---------------------------------------------------------------------------------------
+
+def read_devices(text, kind):
+    """Devices of a flat .ext whose model names hold kind; position and parameters in Magic's units."""
+    if not re.search(r"^tech\s+\S+", text, re.MULTILINE):
+        raise ExtError("no tech line: not a Magic .ext")
+    devices = []
+    for line in text.splitlines():
+        if not line.startswith("device"):
+            continue
+        match = DEVICE.fullmatch(line.strip())
+        if match is None:
+            raise ExtError(f"unparsed device line: {line}")
+        model, x, y, params, terminals = match.groups()
+        if kind not in model:
+            continue
+        params = {key: int(value) for key, value in re.findall(r"(\w+)=(-?\d+)", params)}
+        devices.append(Device(model, int(x), int(y), params, tuple(TERMINAL.findall(terminals))))
+    if not devices:
+        raise ExtError(f"no {kind} device in the .ext")
+    return devices
+
+
+# ---- kaht_pnp --------------------------------------------------------------------------------------------------
+
+def pnp_misses(devices, unit_um):
+    """What the array breaks of the rules: one e1 unit on the centroid of eight e8 units round it."""
+    found = []
+    units = {"e1": [], "e8": []}
+    for device in devices:
+        nets = set(device.nets) - {"vss"}
+        if not nets:
+            continue
+        if len(nets) > 1 or not nets <= units.keys():
+            found.append(f"a PNP at ({device.x}, {device.y}) has its emitter on {sorted(nets)}")
+            continue
+        units[nets.pop()].append((device.x * unit_um, device.y * unit_um))
+    for name, count in (("e1", 1), ("e8", 8)):
+        if len(units[name]) != count:
+            found.append(f"{len(units[name])} PNPs on {name}, not {count}")
+    if found:
+        return found
+
+    (x1, y1), = units["e1"]
+    xc = sum(x for x, _ in units["e8"]) / 8
+    yc = sum(y for _, y in units["e8"]) / 8
+    if abs(xc - x1) > TOLERANCE_UM or abs(yc - y1) > TOLERANCE_UM:
+        found.append(f"e1 at ({x1:.3f}, {y1:.3f}) um, the e8 centroid at ({xc:.3f}, {yc:.3f}) um")
+
+    steps = set()
+    for x, y in units["e8"]:
+        step = (round((x - x1) / PNP_PITCH_UM), round((y - y1) / PNP_PITCH_UM))
+        if max(abs(x - x1 - step[0] * PNP_PITCH_UM), abs(y - y1 - step[1] * PNP_PITCH_UM)) > TOLERANCE_UM:
+            found.append(f"an e8 unit at ({x:.3f}, {y:.3f}) um is off the {PNP_PITCH_UM} um grid round e1")
+        steps.add(step)
+    if steps != RING:
+        found.append(f"the e8 units sit at {sorted(steps)} pitches from e1, not on the ring of eight round it")
+    return found
+
+
+# ---- kaht_rfb --------------------------------------------------------------------------------------------------
+
+def series(pool, start, finish):
+    """Units taken from pool in series from net start to net finish, and a message if the chain breaks."""
+    chain, net = [], start
+    while net != finish:
+        touching = [unit for unit in pool if net in unit.nets[1:]]
+        if len(touching) != 1:
+            return chain, f"{len(touching)} units go on from net {net} on the way from {start} to {finish}"
+        unit = touching[0]
+        pool.remove(unit)
+        chain.append(unit)
+        ends = list(unit.nets[1:])
+        ends.remove(net)
+        net = ends[0]
+    return chain, None
+
+
+def centroid(units, unit_um):
+    # Each unit weighs its drawn length, so a short trim unit counts with R2 as the fraction of R2 it is.
+    return sum(unit.x * unit.params["l"] for unit in units) / sum(unit.params["l"] for unit in units) * unit_um
+
+
+def rfb_misses(devices, unit_um):
+    """What the row breaks of the rules: ABBA over the long units, R1 at the centre, R1 and R2 of each side on one
+    centroid."""
+    for device in devices:
+        if len(device.nets) != 3 or "l" not in device.params:
+            raise ExtError(f"a resistor at ({device.x}, {device.y}) without its body, two ends and l")
+    pool = [device for device in devices if set(device.nets[1:]) != {"vss"}]
+    found = []
+    sides = {}
+    for side, (start, middle, finish) in CHAINS.items():
+        r1, broken_r1 = series(pool, start, middle)
+        r2, broken_r2 = series(pool, middle, finish)
+        found += [f"side {side}: {message}" for message in (broken_r1, broken_r2) if message]
+        sides[side] = r1, r2
+    if pool:
+        found.append(f"{len(pool)} units on neither chain")
+    if found:
+        return found
+
+    long_l = max(unit.params["l"] for unit in devices)
+    side_of = {unit: side for side, (r1, r2) in sides.items() for unit in r1 + r2}
+    longs = sorted((unit for unit in side_of if unit.params["l"] == long_l), key=lambda unit: unit.x)
+    for position, unit in enumerate(longs):
+        if side_of[unit] != "ABBA"[position % 4]:
+            found.append(f"long unit {position} at x = {unit.x * unit_um:.3f} um is on side {side_of[unit]}, "
+                         f"where ABBA puts side {'ABBA'[position % 4]}")
+    if len(longs) % 4:
+        found.append(f"{len(longs)} long units make no whole ABBA groups")
+
+    r1_units = set(sides["A"][0] + sides["B"][0])
+    first = (len(longs) - len(r1_units)) // 2
+    if set(longs[first:first + len(r1_units)]) != r1_units:
+        found.append(f"the {len(r1_units)} R1 units are not the long units at the centre of the row")
+
+    for side, (r1, r2) in sides.items():
+        x1, x2 = centroid(r1, unit_um), centroid(r2, unit_um)
+        if abs(x1 - x2) > TOLERANCE_UM:
+            found.append(f"side {side}: R1 centroid at x = {x1:.4f} um, R2 centroid at x = {x2:.4f} um")
+    return found
+
+
+# ---- the drawn cells -------------------------------------------------------------------------------------------
+
+def extract(folder, work):
+    """Flatten and extract kaht_pnp and kaht_rfb from folder in Magic; the .ext texts and Magic's unit in um."""
+    for cell in ("kaht_pnp", "kaht_rfb"):
+        assert (folder / f"{cell}.mag").is_file(), f"{folder / cell}.mag is missing: draw it with make draw"
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert rcfile.is_file(), f"no Magic start-up file for sky130A at {rcfile}: set PDK_ROOT"
+
+    script = work / "extract.tcl"
+    script.write_text(f"""crashbackups stop
+drc off
+extract path {work}
+foreach cell {{kaht_pnp kaht_rfb}} {{
+    load {folder}/$cell.mag
+    flatten ${{cell}}_flat
+    load ${{cell}}_flat
+    extract all
+}}
+puts "unit_um [cif scale out]"
+quit -noprompt
+""")
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                            cwd=work, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    unit = re.search(r"^unit_um\s+(\S+)", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and unit, f"Magic did not finish the extraction:\n{log[-2000:]}"
+    texts = {}
+    for cell in ("kaht_pnp", "kaht_rfb"):
+        ext = work / f"{cell}_flat.ext"
+        assert ext.is_file(), f"Magic wrote no {ext.name}:\n{log[-2000:]}"
+        texts[cell] = ext.read_text()
+    return texts, float(unit.group(1))
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return extract(LAYOUT, tmp_path_factory.mktemp("layout"))
+
+
+def test_drawn_array_is_centred(drawn):
+    texts, unit_um = drawn
+    found = pnp_misses(read_devices(texts["kaht_pnp"], "pnp"), unit_um)
+    assert not found, "kaht_pnp: " + "; ".join(found)
+
+
+def test_drawn_row_is_matched(drawn):
+    texts, unit_um = drawn
+    found = rfb_misses(read_devices(texts["kaht_rfb"], "res_"), unit_um)
+    assert not found, "kaht_rfb: " + "; ".join(found)
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(AssertionError, match="missing"):
+        extract(tmp_path, tmp_path)
+
+
+# ---- the array rules on hand-written cases ---------------------------------------------------------------------
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def pnp_case(text):
+    return pnp_misses(read_devices(text, "pnp"), CASE_UNIT_UM)
+
+
+def test_good_array_passes():
+    assert pnp_case(case("pnp_good.ext.txt")) == []
+
+
+def test_e1_on_a_corner_is_caught():
+    found = pnp_case(case("pnp_e1_corner.ext.txt"))
+    assert any("centroid" in line for line in found)
+    assert any("ring" in line for line in found)
+
+
+def test_double_pitch_is_caught():
+    """e8 at twice the pitch keeps the centroid; only the ring check sees it."""
+    found = pnp_case(case("pnp_double_pitch.ext.txt"))
+    assert found and not any("centroid" in line for line in found)
+
+
+def test_unit_of_twice_the_size_is_caught():
+    """Read in a unit twice Magic's, a good array is off the kit's pitch."""
+    assert pnp_misses(read_devices(case("pnp_good.ext.txt"), "pnp"), 2 * CASE_UNIT_UM)
+
+
+def test_seven_e8_units_are_caught():
+    text = case("pnp_good.ext.txt")
+    corner = "device msubckt sky130_fd_pr__pnp_05v5_W3p40L3p40 153 153 "
+    dropped = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(corner))
+    assert dropped != text, "the corner e8 unit was not found to drop"
+    assert "7 PNPs on e8, not 8" in pnp_case(dropped)
+
+
+def test_emitters_shorted_together_are_caught():
+    text = case("pnp_good.ext.txt").replace('"e1" 0 462400,2720 "vss"', '"e1" 0 462400,2720 "e8"')
+    assert text != case("pnp_good.ext.txt"), "the e1 unit was not found to short"
+    assert pnp_case(text)
+
+
+def test_garbled_array_is_an_error():
+    with pytest.raises(ExtError):
+        read_devices(case("pnp_garbled.ext.txt"), "pnp")
+
+
+# ---- the row rules on hand-written cases -----------------------------------------------------------------------
+
+def rfb_case(text):
+    return rfb_misses(read_devices(text, "res_"), CASE_UNIT_UM)
+
+
+def test_good_row_passes():
+    assert rfb_case(case("rfb_good.ext.txt")) == []
+
+
+def test_swapped_units_are_caught():
+    found = rfb_case(case("rfb_swapped.ext.txt"))
+    assert sum("where ABBA puts" in line for line in found) == 2
+    assert any(line.startswith("side A: R1 centroid") for line in found)
+    assert any(line.startswith("side B: R1 centroid") for line in found)
+
+
+def test_short_unit_one_pitch_out_is_caught():
+    """One short unit a pitch inwards moves its side's R2 centroid by 10 nm and leaves ABBA as it was."""
+    text = case("rfb_good.ext.txt").replace(" 2787 432 2788 433 ", " 2621 432 2622 433 ")
+    assert text != case("rfb_good.ext.txt"), "the right short unit of side A was not found"
+    assert [line[:20] for line in rfb_case(text)] == ["side A: R1 centroid "]
+
+
+def test_open_chain_is_caught():
+    text = case("rfb_good.ext.txt").replace('"a_4" 70', '"a_open" 70', 1)
+    assert text != case("rfb_good.ext.txt"), "a join of side A was not found to open"
+    assert any(line.startswith("side A: 0 units go on") for line in rfb_case(text))
+
+
+def test_garbled_row_is_an_error():
+    with pytest.raises(ExtError):
+        read_devices(case("rfb_garbled.ext.txt"), "res_")
+
+
+@pytest.mark.parametrize("text", ["", "timestamp 0\nversion 8.3\ntech sky130A\n"], ids=["empty", "no_devices"])
+def test_ext_without_devices_is_an_error(text):
+    with pytest.raises(ExtError):
+        read_devices(text, "res_")
+
+
+def test_text_that_is_no_ext_is_an_error():
+    with pytest.raises(ExtError):
+        read_devices(case("rfb_good.ext.txt").replace("tech sky130A", ""), "res_")

@@ -173,3 +173,127 @@ The cells carry short reasons beside their devices; the longer reasoning behind 
   the pair, 0.3 mV at 250 um^2 (0.35 mV measured over 60 samples, loads and stage 2 included); the lvt device
   would need 2.6 times the area. The input hangs about 1.5 pF a side differential and 0.43 pF common mode on
   the amplifier. Static current 15 uA; the latches draw only while switching.
+
+### kaht_amp_core
+
+The figures in this subsection are from the schematic in benches/amp.spice and benches/loop.spice.
+
+vip is the positive input, so that open loop outp - outn = +A (vip - vin). In the sensor R2 runs from vip to
+outn and from vin to outp, so each side inverts. fp is the folding node of the outp branch (the drain of the
+vin device) and fn that of the outn branch (the drain of the vip device). A current into fp therefore raises
+outp - outn as a positive input does, and I(fp) - I(fn) = gm1 (vip - vin). The trim DAC sources up to about
+7.5 uA in all into fp and fn. vbp gates pfet_01v8 at L = 2 with 10 uA per 16 um, and vbpc gates the lvt
+cascodes, which hold the drains of their source devices 0.3 V below vdd.
+
+The input device is fixed by the DAC's contract as one pfet_01v8_lvt w=400 l=0.5 nf=20 at 25 uA, with its
+n-well on the common source. It runs in weak to moderate inversion at a gm/Id of 15.5-20 /V, because the lvt
+device's slope factor is about 1.8, and its VSG spans 0.05-0.56 V over the corners. Its gds is about 20 uS
+(ro 40-55 kOhm), so each folding node sees about 40 kOhm. A plain NMOS cascode (gm ro about 180) would give
+only 7 MOhm, against the 30-60 MOhm that a loop gain of 220 needs beside R1 + R2 and the CM-sense load. Each
+NMOS cascode (W/L = 12 at 5 uA, Vdsat about 0.08 V) is therefore regulated by a one-transistor booster, an
+nfet_01v8_lvt of W/L = 40 at about 0.5 uA in weak inversion with a gain of about 70, for about 500 MOhm on
+that side. The folding node then sits at the booster's VGS, which is 0.26 V at ff_hot, 0.30 V at ss_hot and
+0.46 V at ss_cold. This is low enough for the outputs to reach 0.45 V at ss_hot and high enough for the sinks.
+L = 0.5 keeps the boosters' gates small on the folding nodes, and their loads are vbp copies of about 0.5 uA
+(W/L = 1/4).
+
+The PMOS cascodes are lvt at L = 2, whose intrinsic gain is about 100 against 21 at L = 0.5. At W/L = 48 and
+5 uA their VSG stays near that of the contract's L = 0.5 unit, so the source devices keep their 0.3 V. At
+ss_hot the higher output (1.17 V) leaves them 70-80 mV over Vdsat, where their gain falls to about 20, and
+that side (about 27 MOhm) sets the loop gain there.
+
+The tail carries 50 uA from five vbp units (16 um per 10 uA) in 8 um fingers, the bias block's own unit,
+because narrow pfet_01v8 fingers carry more current per um. At ss_cold (1.62 V, -40 C, input CM 0.85 V) the
+pair's source sits at 1.40 V, and the tail keeps about 60 mV over its Vdsat of 0.15 V.
+
+Each folding node sinks 22.5 uA fixed, fifteen units of W = 6, L = 2 at 1.5 uA each (Vdsat 0.06-0.1 V), from
+the local diode xmsd. The CMFB sinks the rest of the input's 25 uA, the output branch's 5 uA and the DAC's
+share of 2.6-3.75 uA through xmcsp and xmcsn, which is 11-15 uA a side over the corners. The CMFB's share is
+large so that the error amplifier's split, and with it the output CM, moves little with the corner and with
+the DAC's total current. The sinks are not biased from vbn, because its density (2.5 uA per square, Vdsat
+0.18-0.23 V) needs more than the folding node holds at ff_hot (0.26 V). L = 2 halves the copy error from the
+drain voltages. The local diode is fed by a cascoded 3 uA copy of vbp and vbpc (one 4 um finger). vbn and vbnc
+are ports of kaht_amp but are not used.
+
+The CMFB error amplifier has a 3 uA tail (one 4 um finger of vbp) and an lvt PMOS pair with its n-well on its
+source, at W/L = 32 and L = 0.5. Its VSG is about 0.6 V at ss_cold, so the tail keeps 60 mV over Vdsat with
+vocm at 0.81 V, and the small gate keeps the capacitance on scm low against the 0.51 pF sense capacitors. The
+NMOS diode loads have the sinks' density at L = 1, and W = 3 keeps the gate area on ncm small, which places its
+pole near 20 MHz. When the output CM rises, scm rises, more current flows in xme2 and ncm, the sinks pull
+harder and the outputs come down. The controlled sinks are nine times the diode at L = 1 and cover 0 to 27 uA a
+side over the CMFB's range. Over the corners the diodes split the 3 uA within about 1.2:1, which holds the
+output CM within about 10 mV of vocm with kaht_dac and within 20 mV with the benches' stand-in. vocm = vdd/2
+comes from two equal 4.9 MOhm res_high_po strings (0.18 uA) with 0.2 pF to each rail.
+
+The supply current is 67 uA at 10 uA per bias unit, against a budget of 80 uA. It is made up of the tail
+(50 uA), the output branches (2 x 5 uA), the CMFB (3 uA), the sink bias (3 uA), the boosters (2 x 0.5 uA) and
+the vocm divider (0.2 uA). Junction areas and perimeters follow the finger count (W/nf a finger, 0.29 um
+diffusions). The estimated wire loads stand for the outputs' run of about 300 um to the ADC's pins and the
+folding nodes' run of about 100 um to the DAC.
+
+### kaht_amp_fb
+
+CM sensing is resistive, because a differential-pair CMFB switches off at +/- 0.36 V a side. Two strings of
+res_high_po, each ten units of W 0.35, L 4150 (4.04 MOhm a unit, 40 MOhm a string) with 0.51 pF across it,
+average the outputs into scm for the error amplifier in kaht_amp_core. The strings load the outputs
+differentially. Beside R1 + R2 (10.3-12.8 MOhm) and a gm1 of 0.34-0.43 mS at 125 C, 10 MOhm strings would
+hold the loop gain under 220. 29 MOhm left it at 217 at ss_hot and 40 MOhm gives 230 (see "Amplifier loop
+gain at ss_hot" above).
+
+Each string lies in an n-well tied to its own output through the resistor's body terminal, so its 1-2 pF of
+poly capacitance is bootstrapped and the CM sense gain stays flat (0.98) to 100 MHz. With the wells on vss
+the gain dipped to 0.55 near 10 kHz, and the output CM took 60-70 us to settle after power-up (see "Amplifier
+(kaht_amp), first cut" above). The junction of each well to the substrate is estimated at 2.5 pF, from about
+30000 um^2 and 700 um at 0.09 fF/um^2 and 0.58 fF/um (the kit's pnp_05v5 cjc) and 0.8-1.2 V of reverse bias.
+
+C2 is 0.51 pF across each R2, which with R2 = 10 MOhm gives a closed-loop bandwidth of 31 kHz.
+
+### kaht_amp and kaht_analog
+
+Neither level is a listed cell. Benches include them after the leaf cells' files, and signoff simulates the
+leaves' own netlists. kaht_amp joins kaht_amp_core and kaht_amp_fb, and benches probe its devices as
+@m.xdut.xcore.NAME.msky130_fd_pr__MODEL[...]. kaht_analog has two levels so that benches can reach the
+emitters. kaht_chain holds everything after the emitters (the switches, feedback resistors, amplifier, DAC,
+comparator and the kit's buffers) with e1 and e8 as ports, and kaht_analog feeds it from kaht_bias and
+kaht_pnp. The inner nets of kaht_chain are given in the table below.
+
+| Net      | Meaning                                       |
+|----------|-----------------------------------------------|
+| sp, sn   | Switched ends of R1                           |
+| vip, vin | Amplifier inputs                              |
+| fp, fn   | Folding nodes, where the DAC adds its current |
+| q        | Comparator latch output                       |
+| `*_i`    | Buffered logic lines                          |
+
+The logic lines run about 200 um of met2 (0.04 fF/um) from the controller's edge, estimated at 8 fF each.
+
+### kaht_pnp
+
+The pair is a 3 x 3 array of sky130_fd_pr__pnp_05v5_W3p40L3p40 with base and collector on vss, inside a ring
+of sixteen dummies whose terminals are all on vss. The centre unit is e1 (area 1) and the eight around it are
+e8 (area 8), so the pair is common-centroid and a linear gradient across the array moves both emitters alike.
+The dummies give every active unit the same neighbours. Each unit is its own instance so that each draws its
+own mismatch. The W3p40L3p40 unit has nf = 1.0009 and RE = 5.4 Ohm, against nf = 1.028 and RE = 219 Ohm for
+the W0p68L0p68 unit, whose slope error (+2.8%) and IR drop (about 2 mV at 10 uA) would use up the gain budget
+by themselves.
+
+### kaht_rfb
+
+The unit is sky130_fd_pr__res_high_po W = 0.35, L = 250, about 250 kOhm at 325 Ohm/sq. W is the kit's
+minimum, and a narrow, long unit gives the most ohms per um^2. R1 is 4 units, about 1 MOhm or twice the
+500 kOhm minimum, so the emitters' re of 2.6-3.4 kOhm moves the gain by 0.26-0.34%. R2 is 40 units (10 MOhm)
+and two short units (L 12.5), which lift R2/R1 about 0.27% above 10 to centre the closed-loop gain against the
+loop's own losses (see "Gain and function margin at the hot corners" above). The sheet's corner cancels in the
+ratio. Every unit is its own instance so that each draws its own mismatch, and the bodies sit on vss
+(substrate). The ports are given in the table below.
+
+| Port       | Connection             |
+|------------|------------------------|
+| sp, sn     | Switch side (emitters) |
+| vip, vin   | Amplifier inputs       |
+| outp, outn | Amplifier outputs      |
+| vss        | Resistor bodies        |
+
+R1 of the sp side goes to vip, whose R2 returns to outn, so each side inverts. In the layout
+(layout/kaht_core.tcl) the units lie in one row with the sp side (A) and the sn side (B) in ABBA order, R1 in
+the centre and R2 outwards, a dummy at each end and the short units beyond the dummies.
