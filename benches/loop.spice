@@ -1,41 +1,88 @@
-* loop: AC loop gain of kaht_amp, differential and common mode, by Tian's method (benches/tian.spice)
-* The loop is broken at the amplifier's outputs: between the active core (kaht_amp_core, whose outputs are oap
-* and oan here) and everything the outputs drive: the cell's own C2 and CM-sense network (kaht_amp_fb), R2 of
-* kaht_rfb, the ADC's 2 pF and the comparator kaht_cmp (idle) a side. Every loop, the differential one through
-* R2 and C2 and the common-mode one through the CM sense, passes that break. kaht_amp is exactly kaht_amp_core
-* plus kaht_amp_fb (cells/kaht_amp.spice), instantiated here as its two parts.
-* Operating point as in benches/amp.spice (the same rig, benches/amp_rig.spice): full differential output,
-* kaht_bias, the DAC stand-in at its mid code.
-* Four AC runs: DM voltage and current injection, CM voltage and current injection.
-* Figures: pm_dm_deg, ugf_dm_mhz, dc_loop_gain_db (DM, at 1 Hz), pm_cm_deg, ugf_cm_mhz, dc_loop_gain_cm_db,
-* vout_dm_mv and vocm_mv (the operating point).
-.include ../cells/kaht_bias.spice
-.include ../cells/kaht_pnp.spice
-.include ../cells/kaht_rfb.spice
-.include ../cells/kaht_amp.spice
-.include ../cells/kaht_cmp.spice
-.include iref.spice
-.include tian.spice
-.include amp_rig.spice
+Kaht loop: amplifier loop gain on its neighbours, differential and common mode
+* ==============================================================================
+* loop.spice
+* Amplifier loop gain on its neighbours, Tian's probe
+* ==============================================================================
+* The probe sits between kaht_amp_core and kaht_amp_fb, where both the differential loop (R2, C2) and the
+* common-mode loop (the CM sense) pass. Every other block is as in kaht_chain, in run mode.
 
+* ---- include -----------------------------------------------------------------------------------------------
+.include cells.spice
+.include iref.spice
+.include balun.spice
+.include tian.spice
+.include pins.spice
+
+* ---- options -----------------------------------------------------------------------------------------------
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-* the drive, without a test input
-vjp ep ep1 0
-vjn en en1 0
-* the amplifier, broken between its core and its output network
+* ---- force -------------------------------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+xref vdd 0 iref kaht_iref_src
+
+* ---- bias and emitters -------------------------------------------------------------------------------------
+xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xpnp e1 e8 0 kaht_pnp
+
+* ---- chain, broken between core and output network ---------------------------------------------------------
+xinsw vdd 0 cal_i e1 e8 sp sn kaht_insw
+xrfb sp sn vip vin outp outn 0 kaht_rfb
 xcore vdd 0 vip vin oap oan fp fn vbp vbpc scm kaht_amp_core
 xpr oap oan outp outn kaht_tian
 xfb vip vin outp outn scm 0 kaht_amp_fb
+xdac vdd 0 idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
+xcmp vdd 0 outp outn cmp_clk_i q vbn vbnc kaht_cmp
 
+* ---- logic buffers and wire loads --------------------------------------------------------------------------
+xbcal   cal     0 0 vdd vdd cal_i     sky130_fd_sc_hd__buf_1
+xbhalf  half    0 0 vdd vdd half_i    sky130_fd_sc_hd__buf_1
+xbb5    b5      0 0 vdd vdd b5_i      sky130_fd_sc_hd__buf_1
+xbb4    b4      0 0 vdd vdd b4_i      sky130_fd_sc_hd__buf_1
+xbb3    b3      0 0 vdd vdd b3_i      sky130_fd_sc_hd__buf_1
+xbb2    b2      0 0 vdd vdd b2_i      sky130_fd_sc_hd__buf_1
+xbb1    b1      0 0 vdd vdd b1_i      sky130_fd_sc_hd__buf_1
+xbb0    b0      0 0 vdd vdd b0_i      sky130_fd_sc_hd__buf_1
+xbclk   cmp_clk 0 0 vdd vdd cmp_clk_i sky130_fd_sc_hd__buf_2
+xbq     q       0 0 vdd vdd cmp       sky130_fd_sc_hd__buf_1
+cwcal   cal_i     0 8f
+cwhalf  half_i    0 8f
+cwclk   cmp_clk_i 0 8f
+cwq     q         0 8f
+
+* ---- loads -------------------------------------------------------------------------------------------------
+.include adc_load.spice
+
+* The comparator's latch has no defined DC state: start it from one side.
+.nodeset v(xcmp.sq)=0 v(xcmp.sqb)={vdd}
+
+* ---- save --------------------------------------------------------------------------------------------------
+.save v(e1) v(e8) v(vip) v(vin) v(oap) v(oan) v(outp) v(outn) v(dout) v(cout) i(v.xpr.vtp) i(v.xpr.vtn)
+
+* ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-save all
+
+* operating point: code 32, half off, run mode
+alterparam code=32
+alterparam calon=0
+alterparam halfon=0
+reset
 op
-let vout_dm_mv = 1e3 * (v(outp) - v(outn))
-let vocm_mv = 1e3 * (v(outp) + v(outn)) / 2
-print vout_dm_mv vocm_mv
-* ---------------- differential mode
+let dvbe_mv = 1e3 * (v(e1) - v(e8))
+let vecm_mv = 1e3 * (v(e1) + v(e8)) / 2
+let vicm_mv = 1e3 * (v(vip) + v(vin)) / 2
+let vout_dm_mv = 1e3 * v(dout)
+let vocm_mv = 1e3 * v(cout)
+let op_gain = vout_dm_mv / dvbe_mv
+print dvbe_mv vecm_mv vicm_mv vout_dm_mv vocm_mv op_gain
+
+* The loop must be judged at the full differential output: stop if the chain is not there.
+if op_gain < 9.5 or op_gain > 10.5
+  echo "error: the output is not 10 x delta-VBE at the operating point"
+  quit 1
+end
+
+* ---- differential mode
 alterparam pol=-1
 alterparam uv=1
 alterparam ui=0
@@ -52,17 +99,24 @@ let tvv = ac1.tv
 let tl = (tvv * ti - 1) / (tvv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
-let dc_loop_gain_db = db(tl[0])
+if real(tl[0]) <= 0
+  echo "error: the differential loop is not negative feedback at 1 Hz"
+  quit 1
+end
+let ugf_dm = -1
+let ph_dm = 1e9
 meas ac ugf_dm when tmag=1 fall=1
 meas ac ph_dm find tph when tmag=1 fall=1
-if ugf_dm > 0
-  let pm_dm_deg = 180 + ph_dm
-  let ugf_dm_mhz = ugf_dm / 1e6
-  print dc_loop_gain_db ugf_dm_mhz pm_dm_deg
-else
+if ugf_dm <= 0 or ph_dm = 1e9
   echo "error: no differential unity-gain crossing"
+  quit 1
 end
-* ---------------- common mode
+let dc_loop_gain_db = db(tl[0])
+let pm_dm_deg = 180 + ph_dm
+let ugf_dm_mhz = ugf_dm / 1e6
+print dc_loop_gain_db ugf_dm_mhz pm_dm_deg
+
+* ---- common mode
 alterparam pol=1
 alterparam uv=1
 alterparam ui=0
@@ -79,15 +133,21 @@ let tvv = ac3.tv
 let tl = (tvv * ti - 1) / (tvv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
-let dc_loop_gain_cm_db = db(tl[0])
+if real(tl[0]) <= 0
+  echo "error: the common-mode loop is not negative feedback at 1 Hz"
+  quit 1
+end
+let ugf_cm = -1
+let ph_cm = 1e9
 meas ac ugf_cm when tmag=1 fall=1
 meas ac ph_cm find tph when tmag=1 fall=1
-if ugf_cm > 0
-  let pm_cm_deg = 180 + ph_cm
-  let ugf_cm_mhz = ugf_cm / 1e6
-  print dc_loop_gain_cm_db ugf_cm_mhz pm_cm_deg
-else
+if ugf_cm <= 0 or ph_cm = 1e9
   echo "error: no common-mode unity-gain crossing"
+  quit 1
 end
+let dc_loop_gain_cm_db = db(tl[0])
+let pm_cm_deg = 180 + ph_cm
+let ugf_cm_mhz = ugf_cm / 1e6
+print dc_loop_gain_cm_db ugf_cm_mhz pm_cm_deg
 .endc
 .end
