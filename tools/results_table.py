@@ -5,13 +5,14 @@
 # ==============================================================================
 """Writes the results table of README.md from a whole `signoff run` (its spec/values.csv).
 
-Usage: python3 tools/results_table.py build/signoff/kaht "RUN NAME"
-The table goes between the README's markers <!-- results: start --> and <!-- results: end -->. For each row:
+Usage: python3 tools/results_table.py build/signoff/NAME "RUN NAME"   (NAME: kaht or kaht_core)
+The rows are those of signoff/NAME.toml and the file it includes. The table goes between the README's markers
+<!-- results: start --> and <!-- results: end --> (kaht) or <!-- results NAME: start --> and its end. For each row:
 its limit, the typical run (tt, nominal), the corners (every corner and temperature, nominal), and mismatch
 (the sampled runs; for a 3-sigma row, the mean -/+ 3 sigma that signoff gives), each as the least and
 greatest value in signoff's spec/values.csv, the row's state as signoff judged it (report.json: the spec
-item's status and pending reason, or the note of a stretch row), and the netlist it came from. The table
-judges nothing itself."""
+item's status and pending reason, or the note of a stretch row), and the netlist it came from (signoff's, with
+the cells that the bench's run netlists name as extracted). The table judges nothing itself."""
 
 import csv
 import json
@@ -23,15 +24,20 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-START, END = "<!-- results: start -->", "<!-- results: end -->"
 
 
-def rows():
-    """The [[spec]] rows of the configuration and its included limits, in order."""
+def markers(name):
+    tag = "results" if name == "kaht" else f"results {name}"
+    return f"<!-- {tag}: start -->", f"<!-- {tag}: end -->"
+
+
+def rows(name):
+    """The [[spec]] rows of signoff/NAME.toml and its included limits, in order."""
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     found = []
-    for name in ("signoff/kaht.limits.toml", "signoff/kaht.toml"):
-        found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return found
+    if "include" in config:
+        found += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
+    return found + config.get("spec", [])
 
 
 def span(values):
@@ -62,6 +68,28 @@ def state(name, items, notes):
     sys.exit(f"results_table: signoff's report has no state for the row {name}")
 
 
+def extracted(folder, figure):
+    """The cells that signoff took from an extracted layout in the runs of the figure's bench."""
+    cells = set()
+    for netlist in (Path(folder) / "spec" / figure.split(".")[0]).glob("*/cells.spice"):
+        text = netlist.read_text()
+        text += "".join(deck.read_text() for deck in netlist.parent.glob("*.sp"))
+        # a command bench's decks include the joining levels (cells/kaht_analog.spice) by path
+        for include in re.findall(r'^\.include\s+"?([^"\s]+/cells/[^"\s]+)"?', text, flags=re.M | re.I):
+            text += Path(include).read_text() if Path(include).is_file() else ""
+        # only a drawn cell that some instance uses
+        instances = {token.lower() for line in text.splitlines() if line[:1] in "xX" for token in line.split()[1:]}
+        cells.update(cell for cell in re.findall(r"^\* (\w+), extracted by", text, flags=re.M) if cell.lower() in instances)
+    return sorted(cells)
+
+
+def source(names, cells):
+    """signoff's netlist, with the drawn cells named where the rest is the schematic."""
+    if names == {"schematic"} and cells:
+        return f"schematic, {' and '.join(cells)} extracted"
+    return ", ".join(sorted(names)) or "-"
+
+
 def main(folder, run):
     table = defaultdict(lambda: defaultdict(list))
     netlist = defaultdict(set)
@@ -79,17 +107,19 @@ def main(folder, run):
              "| row | limit | unit | typical | corners | mismatch | state | from |", "|---|---|---|---|---|---|---|---|"]
     report = json.loads((Path(folder) / "report.json").read_text())["checks"]["spec"]
     items = {item["name"]: item for item in report["items"]}
-    for row in rows():
+    config = Path(folder).name
+    for row in rows(config):
         name = row["name"]
         found = table.get(name, {})
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {span(found.get('typical', []))} | "
                      f"{span(found.get('corners', []))} | {span(found.get('mismatch', []))} | "
-                     f"{state(name, items, report['notes'])} | {', '.join(sorted(netlist.get(name, []))) or '-'} |")
+                     f"{state(name, items, report['notes'])} | {source(netlist.get(name, set()), extracted(folder, row['figure']))} |")
+    start, end = markers(config)
     readme = (ROOT / "README.md").read_text()
-    block = "\n".join([START, *lines, END])
-    if START not in readme:
-        sys.exit("README.md has no results markers")
-    (ROOT / "README.md").write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S))
+    block = "\n".join([start, *lines, end])
+    if start not in readme or end not in readme:
+        sys.exit(f"README.md has no markers {start} and {end}")
+    (ROOT / "README.md").write_text(re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, readme, flags=re.S))
 
 
 if __name__ == "__main__":
