@@ -92,6 +92,16 @@ the rows' own temperatures. Mismatch: the fixed-seed samples that signoff draws 
 | rfb_ratio | >= 10 and <= 10.06 |  |  |  | 10 .. 10.05 | met | layout |
 <!-- results kaht_core: end -->
 
+## The drawn core
+
+![kaht_pnp and kaht_rfb as layout/kaht_core.tcl draws them](doc/kaht_core_layout.png)
+
+kaht_pnp: 25 substrate PNPs in a 5 x 5 grid, e1 on the centre unit, e8 on the eight units of the ring around
+it, 16 dummies (emitters on vss) on the outer ring; 1053.7 um^2. kaht_rfb: both sides' R1 and R2 as 88
+res_high_po units in one row, ABBA, R1 at the centre, a dummy at each end, and each side's two short R2 trim
+units outside the dummies, one at each end of the row; 21284 um^2. Areas from the CI run above (signoff's figures). The picture is made by
+layout/plot_core.py (KLayout's Python module) from the cells that `make draw` writes, and is committed with it.
+
 ## Use
 
 Set up and run the main job (the whole sensor at 27 C: the trim code that the controller finds, then that code
@@ -99,8 +109,8 @@ held on the pins and the output at -40, 27 and 125 C):
 
     make typ
 
-Pass the tests (pytest of the bench balun, then `signoff run` on every configuration in signoff/, then the
-pending list):
+Pass the tests (pytest of the bench balun and of the drawn core's matching, then `signoff run` on every
+configuration in signoff/, then the pending list):
 
     make test
 
@@ -112,12 +122,12 @@ off with `signoff run signoff/kaht_core.toml` (DRC, LVS, extraction and the two 
 simulates the extracted core in the gain, cmrr and whole benches at typical. `make draw` only draws it.
 
 `make crossings` runs each block's shortest bench once at each crossing of process, passives, supply and
-temperature (crossings/kaht_crossings.toml, outside CI). `make model` and `make sweep-cal` are not built yet
-(signoff/pending) and stop with an error.
+temperature (crossings/kaht_crossings.toml, outside CI), two runs at a time, and writes their table
+(tools/crossings_table.py) to build/crossings/table.rst; doc/design_review.rst holds the last one.
+`make model` and `make sweep-cal` are not built yet (signoff/pending) and stop with an error.
 
 Needs: PDK_ROOT with sky130A, ngspice (with d_cosim and `ngspice vlnggen`), Verilator, Magic, Netgen, KLayout,
-Python 3 with pytest,
-and **signoff**, the machine's sign-off command, which the project requires: `make test` runs it, and its last
+Python 3 with pytest, and **signoff**, the machine's sign-off command, which the project requires: `make test` runs it, and its last
 line is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is in
 signoff/pending, and SIGNOFF FAIL or ERROR fails CI. CI (`.ci/run`) installs make, g++ and pytest, checks the
 tools, builds the controller from source, draws the core from its script and runs `make test`.

@@ -146,6 +146,48 @@ resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, n
   The function error at typical moves from 1.06% to 1.33% (row function_typ, limit 2.02%): the gain and the
   function share one margin, and the kit's PNP excess sets the function's side of it.
 
+## Loop bench on its real neighbours
+
+- Seen: with B-source emitters and a DAC stand-in, the loop bench could pass while a drawn kaht_pnp or the
+  real DAC's folding-node load never entered the loop ([A3]).
+- Fix: benches/loop.spice now drives kaht_amp_core and kaht_amp_fb from kaht_bias and kaht_pnp through
+  kaht_insw and kaht_rfb, with kaht_dac at code 32 on pins and kaht_cmp idle, all from benches/cells.spice
+  as in the other benches; the runs' netlists hold the extracted kaht_pnp and kaht_rfb. The deck stops unless the output is
+  10 x delta-VBE at the operating point. pm_dm 86.19-88.50 and pm_cm 77.39-78.68 deg before (CI of commit
+  00f61bf), 86.31-88.74 and 77.24-78.44 deg after (CI of commit 80905fc): pm_cm's least value is 0.15 deg
+  lower on the real neighbours, 27 deg over its row.
+
+## Pre-trim offset row after the core was drawn
+
+- Seen: the locked pretrim_offset row (trim bench, mean +/- 3 sigma of 20 samples) read -3.82..3.77 mV in the
+  CI run of commit 80905fc, against -2.75..3.15 mV in the first cut's (commit 00f61bf): still met (+/-10 mV),
+  but nearer its limit, where the issue asked every other locked row to keep its distance.
+- Cause: a different draw, not a different circuit. With kaht_pnp and kaht_rfb extracted, the netlist holds
+  other devices in another order, so the fixed seeds give every device another mismatch value; the 20 samples
+  of the two runs are uncorrelated. A 3-sigma estimate from 20 samples has a spread of about 16% (1 sigma).
+- Check: the trim bench at tt with 60 samples, `signoff sim ... trim --corner tt --samples 60`, 2026-12-25
+  14:58 UTC: -3.68..3.62 mV with the extracted core (signoff/kaht.toml) and -3.42..3.69 mV with the schematic
+  core (a copy of signoff/kaht.toml without the two cells' layout keys, in build/). The first cut's 20 samples
+  were a low draw; no fix.
+
+## Function error under mismatch: the emitter currents' ratio
+
+- Seen: the whole bench's mismatch samples (doc/design_review.rst, section 2) reach err_pct 2.66% (ss_cold,
+  sample 5) and 2.39% (ff_hot, sample 8), over the function row's 2.32%, which signoff judges at the nominal
+  run of each corner only (1.035-1.818% there). The calibration nulls the amplifier's offset, not an error
+  of delta-VBE itself.
+- Cause: delta-VBE = (kT/q) ln(8 I1/I8); a ratio error d of the emitter currents moves the output by
+  ln(1 + d)/ln 8, about 0.48% for each 1% of d, at every temperature. Under mismatch at ss_cold the e1/e8
+  current ratio spreads -1.3..+2.1% over 20 samples (sigma about 0.95%; startup bench, ie1_ua/ie8_ua,
+  `signoff sim signoff/kaht.toml startup --corner ss_cold --samples 20`, 2026-12-25 15:00 UTC), about 0.45%
+  sigma of err_pct. The PNP pair alone, forced with equal currents, spreads dvbe_err_pct 1.47-2.54% (sigma
+  0.25%; pnp bench, `signoff sim signoff/kaht_core.toml pnp --corner ss_cold --samples 20`, 14:59 UTC).
+  Together about 0.5% sigma, so 3 sigma puts a sample 1.5% off its corner's nominal.
+- Not fixed in this step: no row judges it, and the fix is in kaht_bias's architecture, not a size. Four
+  times the mirror's area halves the currents' part; swapping the two emitter sources between conversions
+  (dynamic element matching) would remove it. Left for the next review of the plan; the model of the next
+  step should carry the ratio's spread.
+
 ## Sizing rationale moved out of the cells
 
 The cells carry short reasons beside their devices; the longer reasoning behind them is kept here.
