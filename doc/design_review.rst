@@ -1,0 +1,222 @@
+..
+   ==============================================================================
+   design_review.rst
+   Kaht design review record
+   ==============================================================================
+
+Kaht design review record
+=========================
+
+1. Findings and their tests
+---------------------------
+
+The plan was reviewed before any circuit existed (findings R1 to R9), and the first cut of the whole circuit
+was reviewed again (findings A1 to A7). Each finding is listed below with the case that fails without its fix,
+its severity, the fix or the reason for none, and the test or run that covers it. Severity is high where a
+binding row fails, medium where a row holds with too little margin or a fault could pass unseen, and low where
+only a record or a budget is affected. Locked rows are the specification's (signoff/kaht.limits.toml); own rows
+are the project's (signoff/kaht.toml, signoff/kaht_core.toml).
+
+Figures today are from `signoff run signoff/kaht.toml` (SIGNOFF OPEN) and `signoff run signoff/kaht_core.toml`
+(SIGNOFF PASS) in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-25 15:13 UTC on commit 9413e5f,
+on the schematic with kaht_pnp and kaht_rfb extracted from their layout (signoff/kaht_core.toml on the layout
+alone), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, figure today
+   * - R1
+     - A CMFB of differential pairs switches off at the full output (ss_hot, 357 mV from vocm a side).
+     - high
+     - Resistive CM sensing (two 40 MOhm res_high_po strings) into one error amplifier.
+     - Locked pm_cm on the loop bench at the full output; whole bench vocm_mv. pm_cm 77.2-78.4 deg over the corners at -40, 27 and 125 C (met, >= 50); output CM of the whole bench 800, 899, 813 and 1005 mV at ss_cold, tt, ss_hot and ff_hot.
+   * - R2
+     - Benches at a balanced operating point pass while the circuit at 10 x delta-VBE fails.
+     - medium
+     - Every bench that judges the amplifier runs at 10 x delta-VBE(T) and the emitters' common mode.
+     - gain, cmrr and loop benches print their operating point. Operating point printed: gain bench 537.5 mV out at 712 mV input CM (tt, 27 C); loop bench closed-loop gain 9.949-9.960 at the operating point over the corners.
+   * - R3
+     - One resistively loaded preamplifier stage can't give a gain of 20 with headroom at ss_hot.
+     - high
+     - Two stages of about x5 to x8 each, I x R about 0.3 V.
+     - Own rows preamp_gain and preamp_level (cmp bench) at every corner. preamp_gain 36.0-67.0 (met, >= 20); preamp_level 1.30-1.64 V (met, >= 1).
+   * - R4
+     - Standard-device switches are off at ss_cold (emitter at 0.85 V).
+     - high
+     - nfet_01v8_lvt switches with the body on the emitter side (p-well in deep n-well).
+     - Own row switch_ron (insw bench) at every corner; planted fault switch_body_on_vss. switch_ron 156-387 Ohm (met, <= 1000; worst ss_cold); switch_body_on_vss caught by switch_ron: 1166 Ohm at ss_cold.
+   * - R5
+     - A trim step from a resistor drop and a constant current follows the resistor corner (reach 9.1 mV).
+     - high
+     - Replica-biased DAC with V_x = idac x R(res_high_po); iref modelled as a bandgap over res_high_po.
+     - Own row trim_step; locked trim_range_neg and trim_range_pos at -40 and 125 C. trim_step 0.345-0.388 mV (met, 0.33-0.40); trim_range_neg and trim_range_pos 10.86-12.23 mV (met, >= 10).
+   * - R6
+     - The residual budget left out DNL, noise and settling (0.58 mV with 0.5 LSB of DNL).
+     - medium
+     - Top bits unary, unit cells of 80 um^2, 4 cycles a bit; every term in the budget.
+     - Locked offset_cal (8 samples a corner); own row dac_dnl; noise bench (estimate from .noise). offset_cal 0.001-0.175 mV over 32 samples (met, <= 0.5); dac_dnl -0.077..0.083 LSB, mean +/- 3 sigma (met, +/-0.2). The noise bench has no row, so `signoff run` skips it; run alone (`signoff sim signoff/kaht.toml noise --corner tt|ss_hot`, 2026-12-25 14:50 UTC, extracted core, estimate from .noise) it gives 45.1 and 48.6 uV rms input-referred, 3 sigma 0.135 and 0.146 mV, above the plan's 0.10 mV; the residual still holds (offset_cal above).
+   * - R7
+     - The gain budget assumed nominal resistors and a gm1 that 20 uA does not give.
+     - high
+     - Gain-boosted NMOS cascodes and 40 MOhm CM strings for a loop gain over 220; R2/R1 centred (A1).
+     - Locked gain row, 20 samples at every corner; own row loop_gain. gain 9.935-9.986 over 20 samples at every corner (met, 9.9-10.1); loop_gain 229-345 (met, >= 220; worst ss_hot).
+   * - R8
+     - Three settling cycles a bit are only 4.5 tau at ss_hot.
+     - medium
+     - Four cycles a bit.
+     - Whole bench at ss_hot (locked function and offset_cal). Whole bench at ss_hot: err_pct 1.527%, offset_mv 0.183, code 32; offset_cal at ss_hot within the 32 samples above.
+   * - R9
+     - The input pair's tail loses its headroom at ss_cold with the n-well on vdd.
+     - high
+     - n-well of the pair on its common source; lvt bin with small kt1.
+     - Own row tail_headroom (amp bench) at every corner. tail_headroom 75-1094 mV (met, >= 50; worst ss_cold).
+   * - A1
+     - The gain row held by 0.007 (9.907 at ss_hot, sample 14); function error up to 2.27% in the whole
+       bench's mismatch samples, where no row judges it.
+     - medium
+     - Two short trim units a side lift R2/R1 by 0.27% (doc/design-notes.md, "Gain and function margin").
+     - Locked gain and function rows; the whole bench's mismatch samples in section 2. gain_margin 9.935-9.986 over 20 samples at every corner (met, 9.92-10.08); function_margin 1.035-1.818% over the corners (met, +/-2.0); function 1.035-1.818% (met, +/-2.32). The mismatch samples of section 2 reach 2.66% (ss_cold, sample 5), which no row judges: the emitter currents' ratio, not the gain (doc/design-notes.md, "Function error under mismatch"); not fixed in this step.
+   * - A2
+     - gm1 of 0.45 mS at 125 C needs about 72 uA of tail in an lvt pair.
+     - low
+     - Budget withdrawn; the loop gain that it stood for is a row of its own.
+     - Own row loop_gain. loop_gain 229-345 (met, >= 220); gm1 at 125 C 0.339 mS (ss_hot) and 0.427 mS (ff_hot), printed by the amp bench, judged by no row.
+   * - A3
+     - The loop bench ran on B-source emitters and a DAC stand-in, so a drawn kaht_pnp never entered the loop.
+     - medium
+     - The loop bench drives the amplifier from kaht_bias, kaht_pnp, kaht_insw and kaht_rfb, with kaht_dac on
+       pins and kaht_cmp idle; kaht_amp_core and kaht_amp_fb are leaf cells.
+     - Locked pm_dm and pm_cm with the extracted kaht_pnp and kaht_rfb in the loop. pm_dm 86.3-88.7 deg (met, >= 60); pm_cm 77.2-78.4 deg (met, >= 50); both with kaht_pnp and kaht_rfb extracted in the loop.
+   * - A4
+     - The plan did not say how the core is drawn or judged.
+     - medium
+     - layout/kaht_core.tcl draws kaht_pnp and kaht_rfb; signoff/kaht_core.toml signs them off; every locked
+       row of signoff/kaht.toml runs on the extracted core.
+     - DRC, LVS and extraction in signoff/kaht_core.toml, own rows pnp_dvbe and rfb_ratio. signoff/kaht_core.toml SIGNOFF PASS: DRC clean, LVS 25 devices and 3 ports (kaht_pnp) and 92 devices and 7 ports (kaht_rfb) match; pnp_dvbe 1.78-2.49% (met, 1.0-3.0); rfb_ratio 10.001-10.05 over 20 samples (met, 10.00-10.06).
+   * - A5
+     - The review record had no severity and no fix-or-reason column.
+     - low
+     - This file.
+     - This file.
+   * - A6
+     - A1's two margins collide at 125 C (gain for every sample over 9.92 puts the function error near 1.8%
+       before the residual's 0.29%).
+     - medium
+     - Function target +/-2.0% at every corner; R2/R1 above 10 by a short R2 segment, no larger units.
+     - Locked gain and function rows; residual of the whole bench at the hot corners. function_margin at ss_hot 1.527% and at ff_hot 1.818% (met, +/-2.0); offset_cal at the hot corners within the 32 samples above.
+   * - A7
+     - e1 on a corner unit, or an A and a B unit swapped, passes DRC, LVS and every DC figure.
+     - medium
+     - A layout test reads the drawn cells' devices, positions and nets.
+     - tests/test_layout.py in `make test`; planted fault layout_swap_ab (signoff/kaht_core.toml) caught: the layout test exits 1 and names where ABBA puts the swapped units.
+
+2. Whole sensor under mismatch
+------------------------------
+
+.. samples: start
+
+The whole bench's mismatch samples, generated by tools/samples_table.py from `signoff run` in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-25 15:13 UTC on commit 9413e5f (12 min 29 s for the whole CI on 8 cores). Each sample
+calibrates at its corner and is read after release: the function error err_pct (%), the residual
+offset offset_mv (mV, input-referred) and the code found. The schematic of every block but the
+drawn core, which is extracted.
+
+======== ======   =======   =========   ====
+corner   sample   err_pct   offset_mv   code
+======== ======   =======   =========   ====
+tt            1     0.679       0.052     31
+tt            2     1.692       0.003     29
+tt            3     1.743       0.060     35
+tt            4     1.644       0.064     35
+tt            5     1.965       0.058     28
+tt            6     1.403       0.015     32
+tt            7     1.238       0.037     31
+tt            8     2.065       0.102     33
+ss_cold       1     0.077       0.060     31
+ss_cold       2     1.355       0.002     29
+ss_cold       3     1.695       0.122     35
+ss_cold       4     0.876       0.138     36
+ss_cold       5     2.659       0.173     27
+ss_cold       6     1.304       0.003     32
+ss_cold       7     0.885       0.063     31
+ss_cold       8     1.915       0.100     33
+ss_hot        1     1.174       0.045     31
+ss_hot        2     1.842       0.073     29
+ss_hot        3     1.810       0.046     35
+ss_hot        4     1.633       0.053     35
+ss_hot        5     1.727       0.053     28
+ss_hot        6     1.429       0.014     32
+ss_hot        7     1.352       0.056     31
+ss_hot        8     2.086       0.118     33
+ff_hot        1     1.537       0.013     31
+ff_hot        2     2.195       0.043     29
+ff_hot        3     2.005       0.049     35
+ff_hot        4     1.739       0.175     35
+ff_hot        5     2.191       0.045     28
+ff_hot        6     1.730       0.020     32
+ff_hot        7     1.766       0.001     31
+ff_hot        8     2.393       0.124     33
+======== ======   =======   =========   ====
+
+.. samples: end
+
+3. Crossings
+------------
+
+Each block's shortest bench, once at each crossing that the ranges allow (specification, Closing the
+corners), outside CI: `make crossings`. No block stopped working and no row was missed at any crossing, so
+no case was added as a row and none is listed.
+
+Generated by tools/crossings_table.py from the runs of make crossings (build/crossings/), ending
+2026-12-25 14:55 UTC on commit 3ced10b;
+every figure is from the schematic, with kaht_pnp and kaht_rfb extracted.
+Each column is a corner of crossings/kaht_crossings.toml at its own temperature:
+
+- ss_cold_hv (ss, 1.98 V, -40 C, R and C high);
+- ff_hot_lv (ff, 1.62 V, 125 C, R and C low);
+- ss_rlow_cold (ss, 1.62 V, -40 C, R and C low);
+- ss_rlow_hot (ss, 1.62 V, 125 C, R and C low);
+- ff_rhigh_cold (ff, 1.98 V, -40 C, R and C high);
+- ff_rhigh_hot (ff, 1.98 V, 125 C, R and C high).
+
+A figure with a row that holds at every corner (locked in signoff/kaht.limits.toml, or the project's own
+in signoff/kaht.toml) is marked met or missed. A row judged on mismatch statistics is held to the
+nominal run here. Other figures are the few that show the block at its operating point; the runs'
+logs hold every figure.
+
+
+=======  ================  ========================================================================  ==========  ==========  ============  ===========  =============  ============
+Bench    Figure            Row                                                                       ss_cold_hv  ff_hot_lv   ss_rlow_cold  ss_rlow_hot  ff_rhigh_cold  ff_rhigh_hot
+=======  ================  ========================================================================  ==========  ==========  ============  ===========  =============  ============
+insw     ron_run           none                                                                      119.6       206.9       307.8         236.5        104.1          147
+insw     ron_cal           none                                                                      127.7       229.5       386.5         264.5        110.5          156.1
+insw     ron_max_ohm       switch_ron (own) <= 1000                                                  127.8, met  229.5, met  386.9, met    264.5, met   110.5, met     156.1, met
+dac      step_mv           none                                                                      0.3464      0.3795      0.3545        0.3688       0.364          0.3845
+dac      range_pos_mv      none                                                                      10.91       11.95       11.17         11.62        11.47          12.11
+dac      half_lsb          none                                                                      0.5321      0.5418      0.5314        0.5414       0.5321         0.5446
+dac      sat_unit_mv       none                                                                      264         265.2       224.3         169.2        350.5          301.7
+dac      sat_tail_mv       none                                                                      564.9       566         167           417.5        716.5          968.7
+dac      sat_rep_mv        none                                                                      580.9       239.4       583.2         352.4        462.7          245
+cmp      preamp_gain       preamp_gain (own) >= 20                                                   71.7, met   38.75, met  65.17, met    34.9, met    77.39, met     42.52, met
+cmp      preamp_vout_cm_v  preamp_level (own) >= 1                                                   1.689, met  1.282, met  1.329, met    1.304, met   1.672, met     1.636, met
+cmp      tail1_vds_mv      none                                                                      364.5       359.2       207.9         334.2        390.6          520.7
+cmp      wrong_decisions   none                                                                      0           0           0             0            0              0
+cmp      t_dec_ns          none                                                                      1.452       2.359       2.309         3.167        1.036          1.38
+loop     vocm_mv           none                                                                      983.1       823.8       804.9         818.6        988.4          999.6
+loop     op_gain           none                                                                      9.953       9.957       9.947         9.957        9.951          9.961
+loop     ugf_dm_mhz        none                                                                      7.023       5.128       8.071         5.418        6.638          4.482
+loop     pm_dm_deg         pm_dm (locked) >= 60                                                      88.36, met  86.91, met  88.67, met    87.01, met   88.42, met     86.07, met
+loop     ugf_cm_mhz        none                                                                      3.355       2.636       4.181         2.842        3.103          2.133
+loop     pm_cm_deg         pm_cm (locked) >= 50                                                      76.64, met  78.56, met  77.8, met     77.46, met   78.24, met     78.5, met
+gain     gain              gain (locked) >= 9.9 and <= 10.1; gain_margin (own) >= 9.92 and <= 10.08  9.979, met  9.934, met  9.967, met    9.932, met   9.981, met     9.962, met
+gain     vout_mv           none                                                                      422.3       725.9       422.9         726.4        422            724.5
+gain     vocm_mv           none                                                                      983.1       823.8       804.9         818.5        988.4          999.6
+startup  settle_us         startup (locked) <= 100                                                   40.24, met  38.26, met  36.48, met    39.01, met   39.04, met     41.9, met
+startup  ie1_ua            none                                                                      9.011       11.14       12.11         11.56        8.621          8.336
+startup  ie8_ua            none                                                                      9.011       11.14       12.12         11.56        8.622          8.337
+=======  ================  ========================================================================  ==========  ==========  ============  ===========  =============  ============
