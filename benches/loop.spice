@@ -33,21 +33,8 @@ xfb vip vin outp outn scm 0 kaht_amp_fb
 xdac vdd 0 idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
 xcmp vdd 0 outp outn cmp_clk_i q vbn vbnc kaht_cmp
 
-* ---- logic buffers and wire loads --------------------------------------------------------------------------
-xbcal   cal     0 0 vdd vdd cal_i     sky130_fd_sc_hd__buf_1
-xbhalf  half    0 0 vdd vdd half_i    sky130_fd_sc_hd__buf_1
-xbb5    b5      0 0 vdd vdd b5_i      sky130_fd_sc_hd__buf_1
-xbb4    b4      0 0 vdd vdd b4_i      sky130_fd_sc_hd__buf_1
-xbb3    b3      0 0 vdd vdd b3_i      sky130_fd_sc_hd__buf_1
-xbb2    b2      0 0 vdd vdd b2_i      sky130_fd_sc_hd__buf_1
-xbb1    b1      0 0 vdd vdd b1_i      sky130_fd_sc_hd__buf_1
-xbb0    b0      0 0 vdd vdd b0_i      sky130_fd_sc_hd__buf_1
-xbclk   cmp_clk 0 0 vdd vdd cmp_clk_i sky130_fd_sc_hd__buf_2
-xbq     q       0 0 vdd vdd cmp       sky130_fd_sc_hd__buf_1
-cwcal   cal_i     0 8f
-cwhalf  half_i    0 8f
-cwclk   cmp_clk_i 0 8f
-cwq     q         0 8f
+* ---- controller's side, as in kaht_chain -------------------------------------------------------------------
+xio vdd 0 cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp cal_i half_i b5_i b4_i b3_i b2_i b1_i b0_i cmp_clk_i q kaht_io
 
 * ---- loads -------------------------------------------------------------------------------------------------
 .include adc_load.spice

@@ -5,17 +5,9 @@
 * Include this file after the leaf cells' files and keep it out of the cell list, because signoff must
 * simulate each leaf's own netlist.
 
-* ---- kaht_chain --------------------------------------------------------------------------------------------
-.subckt kaht_chain vdd vss e1 e8 idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
-
-* analog blocks
-xinsw vdd vss cal_i e1 e8 sp sn kaht_insw
-xrfb sp sn vip vin outp outn vss kaht_rfb
-xamp vdd vss vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
-xdac vdd vss idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
-xcmp vdd vss outp outn cmp_clk_i q vbn vbnc kaht_cmp
-
-* kit buffers (A VGND VNB VPB VPWR X)
+* ---- kaht_io -----------------------------------------------------------------------------------------------
+* The controller's side: kit buffers (A VGND VNB VPB VPWR X) into the blocks, the comparator's out
+.subckt kaht_io vdd vss cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp cal_i half_i b5_i b4_i b3_i b2_i b1_i b0_i cmp_clk_i q
 xbcal cal vss vss vdd vdd cal_i sky130_fd_sc_hd__buf_1
 xbhalf half vss vss vdd vdd half_i sky130_fd_sc_hd__buf_1
 xbb5 b5 vss vss vdd vdd b5_i sky130_fd_sc_hd__buf_1
@@ -32,6 +24,20 @@ cwcal cal_i vss 8f
 cwhalf half_i vss 8f
 cwclk cmp_clk_i vss 8f
 cwq q vss 8f
+.ends kaht_io
+
+* ---- kaht_chain --------------------------------------------------------------------------------------------
+.subckt kaht_chain vdd vss e1 e8 idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
+
+* analog blocks
+xinsw vdd vss cal_i e1 e8 sp sn kaht_insw
+xrfb sp sn vip vin outp outn vss kaht_rfb
+xamp vdd vss vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
+xdac vdd vss idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
+xcmp vdd vss outp outn cmp_clk_i q vbn vbnc kaht_cmp
+
+* controller's side
+xio vdd vss cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp cal_i half_i b5_i b4_i b3_i b2_i b1_i b0_i cmp_clk_i q kaht_io
 .ends kaht_chain
 
 * ---- kaht_analog -------------------------------------------------------------------------------------------

@@ -296,8 +296,9 @@ Neither level is a listed cell. Benches include them after the leaf cells' files
 leaves' own netlists. kaht_amp joins kaht_amp_core and kaht_amp_fb, and benches probe its devices as
 @m.xdut.xcore.NAME.msky130_fd_pr__MODEL[...]. kaht_analog has two levels so that benches can reach the
 emitters. kaht_chain holds everything after the emitters (the switches, feedback resistors, amplifier, DAC,
-comparator and the kit's buffers) with e1 and e8 as ports, and kaht_analog feeds it from kaht_bias and
-kaht_pnp. The inner nets of kaht_chain are given in the table below.
+comparator, and kaht_io with the kit's buffers and the logic lines' wire loads) with e1 and e8 as ports, and
+kaht_analog feeds it from kaht_bias and kaht_pnp. The loop bench, which must cut the chain inside kaht_amp,
+places the same blocks and the same kaht_io itself. The inner nets of kaht_chain are given in the table below.
 
 | Net      | Meaning                                       |
 |----------|-----------------------------------------------|
