@@ -68,6 +68,7 @@ corners: $(SO) $(LAYOUT) | tools
 # -40, 27 and 125 C. Every run is made and tabulated; make fails at the end if any of them failed.
 crossings: $(LAYOUT) | tools
 	@rm -rf build/crossings && mkdir -p build/crossings
+	@python3 tools/crossings_table.py --stamp > build/crossings/commit
 	@status=0; \
 	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo $$bench $${crossing%%:*} $${crossing#*:}; \

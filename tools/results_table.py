@@ -68,10 +68,10 @@ def state(name, items, notes):
     sys.exit(f"results_table: signoff's report has no state for the row {name}")
 
 
-def extracted(folder, figure):
-    """The cells that signoff took from an extracted layout in the runs of the figure's bench."""
+def extracted(bench_folder):
+    """The cells that signoff took from an extracted layout in a bench's runs (BUILD/spec/BENCH)."""
     cells = set()
-    for netlist in (Path(folder) / "spec" / figure.split(".")[0]).glob("*/cells.spice"):
+    for netlist in Path(bench_folder).glob("*/cells.spice"):
         text = netlist.read_text()
         text += "".join(deck.read_text() for deck in netlist.parent.glob("*.sp"))
         # a command bench's decks include the joining levels (cells/kaht_analog.spice) by path
@@ -113,7 +113,7 @@ def main(folder, run):
         found = table.get(name, {})
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {span(found.get('typical', []))} | "
                      f"{span(found.get('corners', []))} | {span(found.get('mismatch', []))} | "
-                     f"{state(name, items, report['notes'])} | {source(netlist.get(name, set()), extracted(folder, row['figure']))} |")
+                     f"{state(name, items, report['notes'])} | {source(netlist.get(name, set()), extracted(Path(folder) / 'spec' / row['figure'].split('.')[0]))} |")
     start, end = markers(config)
     readme = (ROOT / "README.md").read_text()
     block = "\n".join([start, *lines, end])
