@@ -5,7 +5,7 @@
 .param vt=0 vct=0
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
-xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 en iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 0 kaht_pnp
 * d and c copy the emitters, d scaled by v(drive); kT/(q 10 uA) a side gives back their source resistance
 vdrive drive 0 1

@@ -2,16 +2,29 @@
 * iref.spice
 * Chip reference current, bandgap over res_high_po
 * ==============================================================================
-* iconst = 1 puts a constant 10 uA sink in place of the bandgap over res_high_po
+* iconst = 1 puts a constant 10 uA in place of the bandgap over res_high_po
 .param iconst=0
 .subckt kaht_iref_src vdd vss iref
+
+* ---- reference current -------------------------------------------------------------------------------------
 * the bandgap voltage, following the supply until it reaches 1.2 V (for start-up benches)
 bbg bg vss v = {min(1.2, max(0, v(vdd, vss) - 0.3))}
 xrref bg rr vss sky130_fd_pr__res_high_po w=1 l=368
 vsense rr vss 0
-* the chip's mirror: sinks from iref what flows in the reference resistor. The constant sink takes the
-* bandgap voltage over 120 kOhm of no temperature coefficient, so that it also follows the supply at power-up.
-fref   iref vss vsense {1 - iconst}
-gconst iref vss bg vss {iconst * 10u / 1.2}
-rout   iref vss 10meg
+* The chip's mirror takes what flows in the reference resistor into its diodes. The constant current is
+* the bandgap voltage over 120 kOhm of no temperature coefficient, so that it also follows the supply.
+fref   vss nd vsense {1 - iconst}
+gref   vss nd bg vss {iconst * 10u / 1.2}
+fcas   vss nc vsense {1 - iconst}
+gcas   vss nc bg vss {iconst * 10u / 1.2}
+
+* ---- sink on the pin ---------------------------------------------------------------------------------------
+* Wide-swing cascode, the diode cascoded alike so that the copy sits at the diode's own drain voltage. The
+* cascodes' gate diode at a fifth of the unit's W/L leaves the copy about 0.14 V of drain voltage at ss_cold,
+* where the pin sits near 0.3 V; output resistance 16 MOhm there, 50-80 MOhm at the other corners.
+xmdc nd nc ndd vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.6 pd=80.6
+xmd  ndd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmcd nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
+xms  ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmsc iref nc ns vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.6 pd=80.6
 .ends kaht_iref_src

@@ -21,7 +21,7 @@ vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 
 * ---- bias and emitters -------------------------------------------------------------------------------------
-xbias vdd 0 iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 en iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 0 kaht_pnp
 
 * ---- chain, broken between core and output network ---------------------------------------------------------

@@ -12,6 +12,7 @@ vpb1 pb1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vpb0 pb0 0 {vdd * (code - 2 * floor(code / 2))}
 vpcal pcal 0 {vdd * calon}
 vphalf phalf 0 {vdd * halfon}
+vpen pen 0 {vdd}
 rpb5 pb5 b5 500
 rpb4 pb4 b4 500
 rpb3 pb3 b3 500
@@ -20,4 +21,5 @@ rpb1 pb1 b1 500
 rpb0 pb0 b0 500
 rpcal pcal cal 500
 rphalf phalf half 500
+rpen pen en 500
 rpclk cmp_clk 0 500

@@ -14,6 +14,7 @@ Kaht startup: bias and output common mode from a supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
 xref vdd 0 iref kaht_iref_src
 bpin pin 0 v = v(vdd)
+ren pin en 500
 rcal pin cal 500
 rhalf pin half 500
 rb5 pin b5 500
@@ -24,7 +25,7 @@ rb1 b1 0 500
 rb0 b0 0 500
 rclk cmp_clk 0 500
 * ---- dut ---------------------------------------------------------------------------------------------------
-xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
 * ---- save --------------------------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ ren ens en 1k
 cen en 0 5f
 * ---- dut ---------------------------------------------------------------------------------------------------
 * the analog blocks, the controller in d_cosim, and bridges with explicit delays
-xdut vdd 0 iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 aadc [clk en cmp] [dclk den dcmp] tologic
 .model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
 actrl [dclk den dcmp] [db5 db4 db3 db2 db1 db0 dcal dhalf dcclk ddone] null ctrl

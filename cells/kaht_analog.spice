@@ -41,8 +41,10 @@ xio vdd vss cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp cal_i half_i b5_i b4_i b3_i b
 .ends kaht_chain
 
 * ---- kaht_analog -------------------------------------------------------------------------------------------
-.subckt kaht_analog vdd vss iref cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
-xbias vdd vss iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+.subckt kaht_analog vdd vss iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn
+xben en vss vss vdd vdd en_i sky130_fd_sc_hd__buf_1
+cwen en_i vss 8f
+xbias vdd vss en_i iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
 xpnp e1 e8 vss kaht_pnp
 xchain vdd vss e1 e8 idac vbp vbpc vbn vbnc cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_chain
 .ends kaht_analog

@@ -2,14 +2,14 @@
 * kaht_bias.spice
 * Cascode bias mirror from the chip's reference current
 * ==============================================================================
-.subckt kaht_bias vdd vss iref e1 e8 vbp vbpc vbn vbnc idac
+.subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac
 
 * ---- input diode ------------------------------------------------------------------------------------------
 * Low-voltage-cascode diode on vbp itself: every PMOS copy is one mirror from iref at the same VSD.
 xmi vp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
-xmic iref vbpc vp0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+xmic irefi vbpc vp0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 * diode tie: 3 kOhm that no current crosses, a filter on iref's noise above 250 MHz
-xrtie iref vbp vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrtie irefi vbp vss sky130_fd_pr__res_high_po w=0.35 l=2
 * No start-up circuit: with vbpc high at power-up, the chip's sink pulls vbp low and the plain copies xmn and
 * xmv turn on first, so no branch waits on itself.
 
@@ -31,18 +31,44 @@ xrpc vdd rpc1 vss sky130_fd_pr__res_high_po w=0.35 l=120
 xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
-* ---- emitter currents ------------------------------------------------------------------------------------
-* Four times the unit's area for I(e1)/I(e8) within 0.4% (1 sigma); W = 34.4, since at L = 4 the unit's W/L
-* carries 7% less than at L = 2.
-xme1 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=4 nf=4 as=4.99 ad=4.99 ps=43.6 pd=43.6
-xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
-xme8 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=4 nf=4 as=4.99 ad=4.99 ps=43.6 pd=43.6
-xme8c e8 vbpc ve8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+* ---- emitter and DAC sources -----------------------------------------------------------------------------
+* Four units a source, 15 times the first cut's area, for I(e1)/I(e8) within 0.75% at 3 sigma.
+* The units are interleaved in layout (A B C C B A A B C C B A). W/L is 9.5, since at L = 15 the diode's
+* W/L of 8 carries 9% less; 20 samples give I(e1)/I(e8) sigma 0.12-0.17% over the corners (bias bench).
+xme1u1 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u2 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u3 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u4 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u1 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u2 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u3 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u4 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu1 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu2 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu3 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu4 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
 
-* ---- idac --------------------------------------------------------------------------------------------------
-* sized as the emitters': the trim step follows idac one to one
-xmid vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=4 nf=4 as=4.99 ad=4.99 ps=43.6 pd=43.6
+* dummies at the row's ends
+xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+
+* cascodes
+xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+xme8c e8 vbpc ve8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 xmidc idac vbpc vid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+
+* ---- power-down ------------------------------------------------------------------------------------------
+* The cut sits on the pin's side of the tie, so with en low the chip's sink has no path to vbp's pull-up.
+* The NMOS passes the pin at 0.3 V (ss_cold) with its gate at vdd.
+xmen iref en irefi vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
+xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.6 pd=1.6
+
+* off rails: PMOS gates to vdd, NMOS gates to vss
+xmobp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmobpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmobn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmobnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
 * estimated wire loads
 cwbp vbp vss 12f
