@@ -13,7 +13,7 @@ CROSSING_BENCHES := insw dac cmp loop gain startup
 LAYOUT := build/layout/kaht_pnp.mag build/layout/kaht_rfb.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ corners crossings plots test rtl draw tools layout model sweep-cal clean
+.PHONY: all typ corners crossings plots test rtl draw tools layout model sweep-cal function-mc clean
 
 all: typ
 
@@ -109,6 +109,12 @@ model: $(LAYOUT) | tools
 SWEEP_DRAWS := 5000
 sweep-cal: $(LAYOUT) | tools
 	python3 tools/sweep_cal.py --draws $(SWEEP_DRAWS) --out build/sweep --report doc/sweep-cal.md
+
+# The whole bench at every corner in FUNCTION_SAMPLES fixed-seed mismatch samples, outside CI; the function
+# error's spread (mean, sigma, least, greatest, samples within the locked bound) goes to doc/function_mc.md.
+FUNCTION_SAMPLES := 20
+function-mc: $(SO) $(LAYOUT) | tools
+	python3 tools/function_mc.py run --samples $(FUNCTION_SAMPLES) --jobs $(shell nproc)
 
 clean:
 	rm -rf build
