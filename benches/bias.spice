@@ -36,7 +36,8 @@ let ie1_ua     = i(ve1) * 1e6
 let ie8_ua     = i(ve8) * 1e6
 let idac_ua    = i(vidac) * 1e6
 let iref_pin_v = v(iref)
-let sink_vds_v = v(xref.ns)
-print ratio_pct ie1_ua ie8_ua idac_ua iref_pin_v sink_vds_v
+* the headroom left to the chip's sink: its cascode's drain-source voltage
+let sink_cascode_v = v(iref) - v(xref.ns)
+print ratio_pct ie1_ua ie8_ua idac_ua iref_pin_v sink_cascode_v
 .endc
 .end

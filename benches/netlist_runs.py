@@ -22,25 +22,32 @@ def fail(message):
 # ---- decks and runs ----------------------------------------------------------------------------------------
 
 def deck(name, header, netlist, extra=""):
-    """A bench deck with the netlist in place of the cells' own files, its other includes made absolute."""
+    """A bench deck with the netlist in place of the cells' own files, its other includes made absolute. A rig that
+    names the project's root ($ROOT) is read into the deck, so that the root is filled in there too."""
     lines = (BENCHES / name).read_text().replace("$ROOT", str(ROOT)).split("\n")
-    body = []
-    netlisted = False
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match and (match[1] == "cells.spice" or match[1].startswith("../cells/")):
-            if not netlisted:
-                body.append(f'.include "{netlist}"')
-                for level in LEVELS:
-                    body.append(f'.include "{ROOT / "cells" / level}"')
-                netlisted = True
-        elif match:
-            body.append(f'.include "{(BENCHES / match[1]).resolve()}"')
-        elif line.startswith(".control"):
-            body += [extra, line]  # after the deck's own .param defaults: the last .param wins
-        else:
-            body.append(line)
-    return "\n".join([lines[0], header.rstrip(), *body]) + "\n"
+    netlisted = []
+
+    def body(lines):
+        found = []
+        for line in lines:
+            match = re.match(r"\.include\s+(\S+)", line)
+            if match and (match[1] == "cells.spice" or match[1].startswith("../cells/")):
+                if not netlisted:
+                    found.append(f'.include "{netlist}"')
+                    for level in LEVELS:
+                        found.append(f'.include "{ROOT / "cells" / level}"')
+                    netlisted.append(True)
+            elif match and "$ROOT" in (BENCHES / match[1]).read_text():
+                found += body((BENCHES / match[1]).read_text().replace("$ROOT", str(ROOT)).split("\n"))
+            elif match:
+                found.append(f'.include "{(BENCHES / match[1]).resolve()}"')
+            elif line.startswith(".control"):
+                found += [extra, line]  # after the deck's own .param defaults: the last .param wins
+            else:
+                found.append(line)
+        return found
+
+    return "\n".join([lines[0], header.rstrip(), *body(lines[1:])]) + "\n"
 
 
 def execute(command, folder):

@@ -24,26 +24,30 @@ rb2 b2 0 500
 rb1 b1 0 500
 rb0 b0 0 500
 rclk cmp_clk 0 500
+btk tk 0 v = temper
 * ---- dut ---------------------------------------------------------------------------------------------------
 xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
 * ---- save --------------------------------------------------------------------------------------------------
-.save v(cout) @m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xme8c.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(cout) v(xdut.e1) v(xdut.e8) v(tk)
 * ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 10n 200u 0 50n
-let ie1 = abs(@m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id])
-let ie8 = abs(@m.xdut.xbias.xme8c.msky130_fd_pr__pfet_01v8_lvt[id])
+let ve1 = v(xdut.e1)
+let ve8 = v(xdut.e8)
 let vcm = v(cout)
 let n = length(time) - 1
+* The emitter currents are read on the emitters' voltages, since the drawn kaht_bias keeps no device names
+* to probe: a current within 1% of its final value is a VBE within (kT/q) ln 1.01 of its own.
+let vbe_band = 8.617333262e-5 * (v(tk)[0] + 273.15) * ln(1.01)
 * out of band: more than 1% from the final value; the last such time is the settling time
-let off = (abs(ie1 / ie1[n] - 1) gt 0.01) + (abs(ie8 / ie8[n] - 1) gt 0.01) + (abs(vcm / vcm[n] - 1) gt 0.01)
+let off = (abs(ve1 - ve1[n]) gt vbe_band) + (abs(ve8 - ve8[n]) gt vbe_band) + (abs(vcm / vcm[n] - 1) gt 0.01)
 let settle_us = vecmax((off gt 0) * time) * 1e6
-let ie1_ua = ie1[n] * 1e6
-let ie8_ua = ie8[n] * 1e6
+let ve1_mv = ve1[n] * 1000
+let ve8_mv = ve8[n] * 1000
 let vocm_mv = vcm[n] * 1000
-print settle_us ie1_ua ie8_ua vocm_mv
+print settle_us ve1_mv ve8_mv vocm_mv
 .endc
 .end

@@ -14,41 +14,9 @@ Kaht whole: power-up, calibration and release with the controller in d_cosim
 * the 56th clock edge after it (585 us), the output settled by 600 us at ss_hot and read from 630 us.
 .param tclk=10u ten=30u
 * ---- force -------------------------------------------------------------------------------------------------
-* supply ramp 0 to vdd in 10 us, the reference current with it, clock and enable with 1 ns edges
-* through a 1 kOhm source impedance
-vdd vdd 0 pwl(0 0 10u {vdd})
-xref vdd 0 iref kaht_iref_src
-vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clks clk 1k
-cclk clk 0 5f
+* supply, reference, clock, dut, controller and loads (benches/whole_rig.spice); en rises once
+.include whole_rig.spice
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
-ren ens en 1k
-cen en 0 5f
-* ---- dut ---------------------------------------------------------------------------------------------------
-* the analog blocks, the controller in d_cosim, and bridges with explicit delays
-xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
-aadc [clk en cmp] [dclk den dcmp] tologic
-.model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
-actrl [dclk den dcmp] [db5 db4 db3 db2 db1 db0 dcal dhalf dcclk ddone] null ctrl
-.model ctrl d_cosim simulation="$ROOT/build/rtl/kaht_ctrl_cosim.so"
-adac [db5 db4 db3 db2 db1 db0 dcal dhalf dcclk ddone] [b5s b4s b3s b2s b1s b0s cals halfs cclks done] toanalog
-.model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
-* the controller's output drivers: 500 Ohm, as a small standard cell's
-rb5 b5s b5 500
-rb4 b4s b4 500
-rb3 b3s b3 500
-rb2 b2s b2 500
-rb1 b1s b1 500
-rb0 b0s b0 500
-rcal cals cal 500
-rhalf halfs half 500
-rcclk cclks cmp_clk 500
-* loads: the ADC and the output balun (benches/adc_load.spice)
-.include adc_load.spice
-* the die temperature in C as a node, for the ideal output 10 (kT/q) ln 8; half the supply as a node, the
-* logic threshold of the measures
-btk tk 0 v = temper
-vmid mid 0 {vdd/2}
 * ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(cmp) i(vdd) v(tk) v(mid) v(en)
 * ---- control -----------------------------------------------------------------------------------------------

@@ -34,7 +34,7 @@ xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
 * Four units a source, 15 times the first cut's area, for I(e1)/I(e8) within 0.75% at 3 sigma.
 * The units are interleaved in layout (A B C C B A A B C C B A). W/L is 9.5, since at L = 15 the diode's
-* W/L of 8 carries 9% less; 20 samples give I(e1)/I(e8) sigma 0.12-0.17% over the corners (bias bench).
+* W/L of 8 carries 9% less. I(e1)/I(e8) sigma 0.14-0.20% over the corners, extracted (bias bench, 20 samples).
 xme1u1 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
 xme1u2 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
 xme1u3 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
@@ -69,10 +69,4 @@ xmobp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd
 xmobpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
-
-* estimated wire loads
-cwbp vbp vss 12f
-cwbpc vbpc vss 12f
-cwbn vbn vss 12f
-cwbnc vbnc vss 12f
 .ends kaht_bias

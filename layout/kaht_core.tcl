@@ -322,11 +322,262 @@ proc draw_kaht_rfb {} {
     return [list $long $short]
 }
 
+# ---- kaht_bias -------------------------------------------------------------------------------------------------
+
+namespace eval bias {
+    variable row          {dummy a b c c b a a b c c b a dummy}
+    variable unit         {pfet_01v8 17.75 15 2}
+    variable gap          1.5     ;# cell to cell: PMOS n-wells 1.27 apart at least
+    variable ring_inset   0.265   ;# the generator's guard ring centre line inside the cell's box
+    variable column_space 0.29    ;# finger pitch less l
+    variable gate_rise    {p 0.515 n 0.51}    ;# gate contact above the ring's centre line
+    variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
+    variable ring_via     0.42    ;# via onto the ring's metal1, in from the cell's left edge
+    variable head         1.0     ;# resistor head's centre beyond l / 2
+    variable head_end     2.08    ;# resistor's end beyond l / 2
+    variable stub         0.2     ;# metal2 stub width
+    variable track        0.8     ;# metal3 track pitch
+    variable track_width  0.4
+    variable first_track  1.2     ;# row bottom to the first track's centre line
+    variable resistor_gap 1.5     ;# last track to the resistors' centre line
+    variable clearance    0.6     ;# a resistor head's stub to any stub from the row
+    variable ports        {vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac}
+}
+
+# Source units by their letter in the row as {drain gate source}
+set bias::sources {
+    a     {ve1 vbp vdd}
+    b     {ve8 vbp vdd}
+    c     {vid vbp vdd}
+    dummy {vdd vdd vdd}
+}
+
+# Devices beside the source row as {name device w l nf drain gate source}, named as in cells/kaht_bias.spice,
+# w a finger's width. With two fingers the drain is the middle column.
+set bias::devices {
+    {xme1c  pfet_01v8_lvt 8   0.5 2 e1    vbpc  ve1}
+    {xme8c  pfet_01v8_lvt 8   0.5 2 e8    vbpc  ve8}
+    {xmidc  pfet_01v8_lvt 8   0.5 2 idac  vbpc  vid}
+    {xmic   pfet_01v8_lvt 8   0.5 2 irefi vbpc  vp0}
+    {xmi    pfet_01v8     8   2   2 vp0   vbp   vdd}
+    {xmv    pfet_01v8     4   2   1 vbnc  vbp   vdd}
+    {xmn    pfet_01v8     8   2   1 vbn   vbp   vdd}
+    {xmpcd  pfet_01v8_lvt 4   0.5 1 vbpc  vbpc  rpc1}
+    {xmobp  pfet_01v8     1   0.5 1 vbp   en    vdd}
+    {xmobpc pfet_01v8     1   0.5 1 vbpc  en    vdd}
+    {xmenp  pfet_01v8     1   0.5 1 enb   en    vdd}
+    {xmenn  nfet_01v8     0.5 0.5 1 enb   en    vss}
+    {xmen   nfet_01v8     2   0.5 1 iref  en    irefi}
+    {xmobn  nfet_01v8     1   0.5 1 vbn   enb   vss}
+    {xmobnc nfet_01v8     1   0.5 1 vbnc  enb   vss}
+    {xncd   nfet_01v8     1   0.5 1 vbnc  vbnc  rnc1}
+    {xnbc   nfet_01v8     2   0.5 1 vbn   vbnc  nb1}
+    {xnb    nfet_01v8     2   2   1 nb1   vbn   vss}
+    {xnpc   nfet_01v8     2   4   1 vbpc  vbn   vss}
+}
+
+# Resistors under the tracks, heads left and right, as {name l end end}
+set bias::resistors {
+    {xrtie 2   irefi vbp}
+    {xrnc  100 rnc1  vss}
+    {xrpc  120 vdd   rpc1}
+}
+
+proc bias::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc bias::extent {cell} {
+    load $cell
+    select top cell
+    set saved [units]
+    units microns
+    set extent [box values]
+    units {*}$saved
+    return $extent
+}
+
+# One generated cell for each set of parameters
+proc bias::cell {device args} {
+    variable made
+    set key [list $device {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    }
+    return $made($key)
+}
+
+proc bias::via1 {x y} {
+    set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc bias::via2 {x y} {
+    set_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# A transistor with its guard ring, gate contacts at the bottom and the ring contacted there, its box's lower
+# left corner at (x, 0). Its terminals as {net x y}, each a via1 from which a stub goes down to the tracks, and
+# its right edge.
+proc bias::fet {device w l nf drain gate source x} {
+    variable ring_inset
+    variable column_space
+    variable gate_rise
+    variable diff_rise
+    variable ring_via
+    set cell [cell $device w $w l $l nf $nf guard 1 topc 0 botc 1 viagb 100]
+    lassign [extent $cell] left bottom right top
+    set half [expr {($right - $left) / 2.0}]
+    set centre [grid [expr {$x + $half}]]
+    load kaht_bias
+    getcell $cell child 0 0 parent [um $centre] [um [expr {-$bottom}]]
+
+    # ring, then the columns (sources and drains alternating), then the gates
+    set type [string index $device 0]
+    set pitch [expr {$l + $column_space}]
+    set terminals [list [list [expr {$type eq "p" ? "vdd" : "vss"}] [expr {$centre - $half + $ring_via}] $ring_inset]]
+    set y [grid [expr {$ring_inset + [dict get $diff_rise $type] + $w / 2.0}]]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column [grid [expr {$centre + ($k - $nf / 2.0) * $pitch}]]
+        lappend terminals [list [expr {$k % 2 ? $drain : $source}] $column $y]
+    }
+    set y [expr {$ring_inset + [dict get $gate_rise $type]}]
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terminals [list $gate [grid [expr {$centre + ($k + 0.5 - $nf / 2.0) * $pitch}]] $y]
+    }
+    foreach terminal $terminals {
+        via1 {*}[lrange $terminal 1 2]
+    }
+    return [list $terminals [expr {$centre + $half}]]
+}
+
+# 1 if no x in the list lies within distance of value
+proc bias::clear {xs value distance} {
+    foreach x $xs {
+        if {abs($x - $value) < $distance} {return 0}
+    }
+    return 1
+}
+
+proc draw_kaht_bias {} {
+    namespace upvar bias row row unit unit sources sources devices devices resistors resistors gap gap \
+        stub stub track track track_width track_width first_track first_track resistor_gap resistor_gap \
+        clearance clearance head head head_end head_end ports ports
+    load kaht_bias
+    box values 0 0 0 0
+
+    # source row, then the devices beside it
+    set terminals {}
+    set x 0
+    foreach letter $row {
+        lassign [bias::fet {*}$unit {*}[dict get $sources $letter] $x] found right
+        lappend terminals {*}$found
+        set x [expr {$right + $gap}]
+    }
+    foreach device $devices {
+        lassign [bias::fet {*}[lrange $device 1 end] $x] found right
+        lappend terminals {*}$found
+        set x [expr {$right + $gap}]
+    }
+    set row_end [expr {$x - $gap}]
+
+    # Resistors in one line ending under the row's right end, each moved left until both its heads' stubs
+    # clear every stub from the row
+    set row_xs [lmap terminal $terminals {lindex $terminal 1}]
+    set heads {}
+    set placed {}
+    set x $row_end
+    foreach resistor [lreverse $resistors] {
+        lassign $resistor name l end_a end_b
+        set cell [bias::cell res_high_po_0p35 w 0.35 l $l nx 1 guard 0]
+        set reach [expr {$l / 2.0 + $head}]
+        set half  [expr {$l / 2.0 + $head_end}]
+        set centre [bias::grid [expr {$x - $half}]]
+        while {![bias::clear $row_xs [expr {$centre - $reach}] $clearance] || \
+               ![bias::clear $row_xs [expr {$centre + $reach}] $clearance]} {
+            set centre [bias::grid [expr {$centre - 0.25}]]
+        }
+        lappend placed [list $cell $centre]
+        lappend heads [list $end_a [expr {$centre - $reach}]] [list $end_b [expr {$centre + $reach}]]
+        set x [expr {$centre - $half - 2 * $gap}]
+    }
+
+    # Nets on tracks, from the left: each on the first track where its span and a margin overlap no other
+    set spans [dict create]
+    foreach terminal [concat $terminals $heads] {
+        lassign $terminal net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+        }
+    }
+    set tracks {}
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    foreach net [lmap entry $order {lindex $entry 0}] {
+        lassign [dict get $spans $net] low high
+        set index 0
+        while {![rfb::free [lindex $tracks $index] [expr {$low - 1.0}] [expr {$high + 1.0}]]} {incr index}
+        if {$index == [llength $tracks]} {lappend tracks {}}
+        lset tracks $index [concat [lindex $tracks $index] [list [list $low $high]]]
+        set track_y($net) [bias::grid [expr {-($first_track + $index * $track)}]]
+        set half [expr {$track_width / 2.0}]
+        paint_box metal3 [expr {$low - 0.3}] [expr {$track_y($net) - $half}] [expr {$high + 0.3}] \
+            [expr {$track_y($net) + $half}]
+    }
+    set resistor_y [bias::grid [expr {-($first_track + ([llength $tracks] - 1) * $track + $resistor_gap)}]]
+
+    # resistors
+    foreach resistor $placed {
+        lassign $resistor cell centre
+        getcell $cell 90 child 0 0 parent [um $centre] [um $resistor_y]
+    }
+    foreach head $heads {
+        bias::via1 [lindex $head 1] $resistor_y
+        lappend terminals [list {*}$head $resistor_y]
+    }
+
+    # Stubs down (or up) to the tracks. Stubs of one net closer than 0.6 um share one metal2 pad and via2,
+    # because two via2 side by side would be closer than their spacing rule.
+    set half [expr {$stub / 2.0}]
+    foreach terminal $terminals {
+        lassign $terminal net x y
+        paint_box metal2 [expr {$x - $half}] [expr {min($y, $track_y($net))}] [expr {$x + $half}] \
+            [expr {max($y, $track_y($net))}]
+        dict lappend pads $net $x
+    }
+    dict for {net xs} $pads {
+        set last -1e9
+        foreach x [lsort -real -unique $xs] {
+            if {$x - $last < 0.6} {
+                paint_box metal2 $last [expr {$track_y($net) - 0.19}] $x [expr {$track_y($net) + 0.19}]
+            } else {
+                bias::via2 $x $track_y($net)
+            }
+            set last $x
+        }
+    }
+
+    # ports on their tracks' left ends
+    set index 0
+    foreach net $ports {
+        set low [lindex [dict get $spans $net] 0]
+        set_box [expr {$low - 0.3}] [expr {$track_y($net) - 0.1}] [expr {$low - 0.1}] [expr {$track_y($net) + 0.1}]
+        label $net c metal3
+        port make [incr index]
+    }
+    select top cell
+    return [lmap {key cell} [array get bias::made] {set cell}]
+}
+
 # ---- batch run -------------------------------------------------------------------------------------------------
 
 draw_kaht_pnp
 set units [draw_kaht_rfb]
+set bias_units [draw_kaht_bias]
 file mkdir build/layout
 cd build/layout
-writeall force kaht_pnp kaht_rfb {*}$units
+writeall force kaht_pnp kaht_rfb kaht_bias {*}$units {*}$bias_units
 quit -noprompt

@@ -19,10 +19,11 @@ OUTPUT = ROOT / "doc" / "kaht_core_layout.png"
 
 # ---- picture ---------------------------------------------------------------------------------------------------
 
-PIXELS_PER_UM = 4
-TITLE_UM      = 4.0      # text heights and spacing in the picture's um
-LABEL_UM      = 2.6
-LINE_UM       = 6
+PIXELS_PER_UM = 2.5
+TITLE_UM      = 5.6      # text heights and spacing in the picture's um
+LABEL_UM      = 3.2
+LINE_UM       = 8
+LEGEND_ROWS   = 4
 
 # GDS layer: name in the legend, fill colour, dither pattern (0 solid, 1 hollow, 2 dense to 5 sparse)
 LAYERS = {
@@ -33,32 +34,39 @@ LAYERS = {
     (67, 20): ("li1",   0x9fb8d8, 3),
     (68, 20): ("met1",  0x1f77b4, 2),
     (69, 20): ("met2",  0x9467bd, 0),
+    (70, 20): ("met3",  0xe8b03c, 3),
     (68, 44): ("via1",  0x202020, 0),
+    (69, 44): ("via2",  0x7a4b00, 0),
 }
-LABELS = [(68, 5), (69, 5)]      # port labels on met1 and met2
-NOTES  = (255, 0)                # titles, legend and caption
-FRAMES = (255, 1)                # the detail and its place in the overview
+LABELS = [(68, 5), (69, 5), (70, 5)]     # port labels on met1, met2 and met3
+NOTES  = (255, 0)                        # titles, legend and caption
+FRAMES = (255, 1)                        # the details and their places in the overviews
 
-# Panels as (title, cell, magnification, clip box in the cell's um or None, lower-left corner in the picture, labels)
-DETAIL = db.DBox(-1.385, -8.01, 14.8, 3.5)
+# Panels as (title, cell, magnification, clip box in the cell's um or None, lower-left corner in the picture,
+# labels). A clipped panel is framed in its cell's whole view too.
+CELLS       = ("kaht_pnp", "kaht_rfb", "kaht_bias")
+RFB_DETAIL  = db.DBox(-1.385, -8.01, 14.8, 3.5)
+BIAS_DETAIL = db.DBox(508, -11.5, 561.5, 12)
 PANELS = [
-    ("kaht_rfb",                "kaht_rfb", 1, None,   (0, 0),    False),
-    ("kaht_pnp (x3)",           "kaht_pnp", 3, None,   (94, 168), True),
-    ("kaht_rfb, left end (x6)", "kaht_rfb", 6, DETAIL, (94, 74),  True),
+    ("kaht_bias",                  "kaht_bias", 1, None,        (0, 0),     False),
+    ("kaht_rfb",                   "kaht_rfb",  1, None,        (0, 48),    False),
+    ("kaht_pnp (x3)",              "kaht_pnp",  3, None,        (100, 216), True),
+    ("kaht_rfb, left end (x6)",    "kaht_rfb",  6, RFB_DETAIL,  (100, 126), True),
+    ("kaht_bias, right end (x5)",  "kaht_bias", 5, BIAS_DETAIL, (225, 196), True),
 ]
-LEGEND  = (94, 8)
+LEGEND  = (225, 126)
 CAPTION = "Drawn by layout/kaht_core.tcl, plotted by layout/plot_core.py"
-PICTURE = db.DBox(-3, -14, 196, 276)
+PICTURE = db.DBox(-3, -16, 566, 330)
 
 
 # ---- cells as GDS from Magic -----------------------------------------------------------------------------------
 
 def write_gds(work):
-    """Write both cells as GDS into work with batch Magic; a dict of cell name to its layout, flattened."""
+    """Write the cells as GDS into work with batch Magic; a dict of cell name to its layout, flattened."""
     rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    for path, what in ((rcfile, "Magic's sky130A start-up file (set PDK_ROOT)"),
-                       (LAYOUT / "kaht_pnp.mag", "kaht_pnp (make draw)"),
-                       (LAYOUT / "kaht_rfb.mag", "kaht_rfb (make draw)")):
+    needed = [(rcfile, "Magic's sky130A start-up file (set PDK_ROOT)")]
+    needed += [(LAYOUT / f"{name}.mag", f"{name} (make draw)") for name in CELLS]
+    for path, what in needed:
         if not path.is_file():
             sys.exit(f"plot_core: {path} is missing: {what}")
     if not shutil.which("magic"):
@@ -67,7 +75,7 @@ def write_gds(work):
     script = work / "gds.tcl"
     script.write_text(f"""crashbackups stop
 drc off
-foreach cell {{kaht_pnp kaht_rfb}} {{
+foreach cell {{{' '.join(CELLS)}}} {{
     load {LAYOUT}/$cell.mag
     gds write {work}/$cell.gds
 }}
@@ -76,7 +84,7 @@ quit -noprompt
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                             cwd=work, capture_output=True, text=True, timeout=300)
     cells = {}
-    for name in ("kaht_pnp", "kaht_rfb"):
+    for name in CELLS:
         gds = work / f"{name}.gds"
         if result.returncode != 0 or not gds.is_file():
             sys.exit(f"plot_core: Magic wrote no {gds.name}:\n{(result.stdout + result.stderr)[-2000:]}")
@@ -131,23 +139,25 @@ def build(cells):
         return layout.layer(*key)
 
     # panels
+    overviews = {}
     for title, name, magnification, clip, corner, labels in PANELS:
-        box = place(top, layer_of, cells[name].top_cell(), magnification, clip, corner, labels)
+        cell = cells[name].top_cell()
+        box = place(top, layer_of, cell, magnification, clip, corner, labels)
         note(top, notes, title, box.left, box.top + 2)
-        if clip:
-            overview = PANELS[0][4]
-            frame(top, frames, db.DBox(overview[0], overview[1], overview[0] + clip.width(),
-                                       overview[1] + clip.height()))
-            frame(top, frames, box)
+        if not clip:
+            overviews[name] = db.DVector(corner[0], corner[1]) - cell.dbbox().p1
+            continue
+        frame(top, frames, clip.moved(overviews[name]))
+        frame(top, frames, box)
 
-    # legend, two columns
+    # legend in columns
     x, y = LEGEND
     for number, (key, (name, _, _)) in enumerate(LAYERS.items()):
-        column, line = divmod(number, 4)
-        left = x + 48 * column
-        bottom = y + (3 - line) * LINE_UM
-        top.shapes(layer_of(key)).insert(db.DBox(left, bottom, left + 8, bottom + 3.5))
-        note(top, notes, name, left + 11, bottom, LABEL_UM * 1.3)
+        column, line = divmod(number, LEGEND_ROWS)
+        left = x + 60 * column
+        bottom = y + (LEGEND_ROWS - 1 - line) * LINE_UM
+        top.shapes(layer_of(key)).insert(db.DBox(left, bottom, left + 10, bottom + 4.5))
+        note(top, notes, name, left + 14, bottom, LABEL_UM * 1.4)
 
     note(top, notes, CAPTION, 0, -LINE_UM - 4)
     return layout

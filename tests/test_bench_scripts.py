@@ -33,6 +33,15 @@ def test_deck_puts_the_netlist_once_in_place_of_the_cells():
     assert f'.include "{BENCHES / "iref.spice"}"' in lines
 
 
+def test_deck_reads_in_a_rig_that_names_the_root():
+    text = netlist_runs.deck("whole.spice", "", "/run/cells.spice")
+    assert "$ROOT" not in text
+    assert f'simulation="{netlist_runs.ROOT}/build/rtl/kaht_ctrl_cosim.so"' in text
+    assert not [line for line in text.split("\n") if line.startswith(".include") and "whole_rig" in line]
+    assert f'.include "{BENCHES / "adc_load.spice"}"' in text.split("\n")
+    assert text.count('.include "/run/cells.spice"') == 1
+
+
 def test_deck_sets_extra_parameters_just_before_control():
     lines = netlist_runs.deck("ratio_dc.spice", "", "/run/cells.spice", ".param code=17").split("\n")
     assert lines[lines.index(".control") - 1] == ".param code=17"

@@ -15,6 +15,7 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "layout"
 CASES  = Path(__file__).parent / "cases"
+DRAWN  = ("kaht_pnp", "kaht_rfb", "kaht_bias")
 
 # ---- rules -----------------------------------------------------------------------------------------------------
 
@@ -24,6 +25,8 @@ TOLERANCE_UM = 0.005
 PNP_PITCH_UM = 6.44
 RING         = {(dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)} - {(0, 0)}
 CHAINS       = {"A": ("sp", "vip", "outn"), "B": ("sn", "vin", "outp")}
+SOURCE_ROW   = "D A B C C B A A B C C B A D"
+SOURCES      = {"A": "e1", "B": "e8", "C": "idac"}
 
 DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
                       r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
@@ -168,11 +171,82 @@ def rfb_misses(devices, unit_um):
     return found
 
 
+# ---- kaht_bias -------------------------------------------------------------------------------------------------
+
+def source_letters(devices):
+    """Letter of each source's inner net, read from its cascode: the lvt PMOS with one end on e1, e8 or idac."""
+    letters = {}
+    for device in devices:
+        if not device.model.endswith("_lvt"):
+            continue
+        _, one, other = device.nets
+        for port, inner in ((one, other), (other, one)):
+            for letter, name in SOURCES.items():
+                if port == name:
+                    letters.setdefault(inner, set()).add(letter)
+    return letters
+
+
+def bias_misses(devices, unit_um):
+    """What the source row breaks of the rules: a dummy, A B C C B A A B C C B A and a dummy along one row, and
+    the units of e1 (A), e8 (B) and idac (C) on one centroid."""
+    found = []
+    letters = source_letters(devices)
+    for inner, shared in letters.items():
+        if len(shared) > 1:
+            found.append(f"the cascodes of {' and '.join(SOURCES[letter] for letter in sorted(shared))} "
+                         f"share their inner net {inner}")
+    fingers = []
+    for device in devices:
+        if not device.model.endswith("pfet_01v8"):
+            continue
+        gate, source, drain = device.nets
+        if {gate, source, drain} == {"vdd"}:
+            fingers.append(("D", device))
+        elif gate == "vbp" and "vdd" in (source, drain):
+            inner = drain if source == "vdd" else source
+            if len(letters.get(inner, ())) == 1:
+                fingers.append((next(iter(letters[inner])), device))
+    if found:
+        return found
+
+    units = SOURCE_ROW.split()
+    if not fingers or len(fingers) % len(units):
+        return [f"{len(fingers)} source fingers make no row of {len(units)} units"]
+    fingers.sort(key=lambda finger: finger[1].x)
+    if max(device.y for _, device in fingers) - min(device.y for _, device in fingers) > TOLERANCE_UM / unit_um:
+        found.append("the source units are not in one row")
+
+    per_unit = len(fingers) // len(units)
+    for position, expected in enumerate(units):
+        group = fingers[position * per_unit:(position + 1) * per_unit]
+        kinds = {letter for letter, _ in group}
+        x = group[0][1].x * unit_um
+        if len(kinds) > 1:
+            found.append(f"source unit {position} at x = {x:.3f} um has fingers on {', '.join(sorted(kinds))}")
+        elif kinds != {expected}:
+            found.append(f"source unit {position} at x = {x:.3f} um is {kinds.pop()}, "
+                         f"where the interleave puts {expected}")
+
+    # Each finger weighs its gate area.
+    centroids = {}
+    for letter, name in SOURCES.items():
+        group = [device for kind, device in fingers if kind == letter]
+        if not group:
+            found.append(f"no source units on {name}")
+            continue
+        area = sum(device.params["w"] * device.params["l"] for device in group)
+        centroids[name] = sum(device.x * device.params["w"] * device.params["l"] for device in group) / area * unit_um
+    if centroids and max(centroids.values()) - min(centroids.values()) > TOLERANCE_UM:
+        found.append("source centroids at x = " + ", ".join(f"{x:.4f} um ({name})" for name, x in centroids.items()))
+    return found
+
+
 # ---- the drawn cells -------------------------------------------------------------------------------------------
 
 def extract(folder, work):
-    """Flatten and extract kaht_pnp and kaht_rfb from folder in Magic; the .ext texts and Magic's unit in um."""
-    for cell in ("kaht_pnp", "kaht_rfb"):
+    """Flatten and extract the drawn cells from folder in Magic; the .ext texts and Magic's unit in um."""
+    for cell in DRAWN:
         assert (folder / f"{cell}.mag").is_file(), f"{folder / cell}.mag is missing: draw it with make draw"
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
@@ -183,7 +257,7 @@ def extract(folder, work):
     script.write_text(f"""crashbackups stop
 drc off
 extract path {work}
-foreach cell {{kaht_pnp kaht_rfb}} {{
+foreach cell {{{' '.join(DRAWN)}}} {{
     load {folder}/$cell.mag
     flatten ${{cell}}_flat
     load ${{cell}}_flat
@@ -198,7 +272,7 @@ quit -noprompt
     unit = re.search(r"^unit_um\s+(\S+)", result.stdout, re.MULTILINE)
     assert result.returncode == 0 and unit, f"Magic did not finish the extraction:\n{log[-2000:]}"
     texts = {}
-    for cell in ("kaht_pnp", "kaht_rfb"):
+    for cell in DRAWN:
         ext = work / f"{cell}_flat.ext"
         assert ext.is_file(), f"Magic wrote no {ext.name}:\n{log[-2000:]}"
         texts[cell] = ext.read_text()
@@ -220,6 +294,12 @@ def test_drawn_row_is_matched(drawn):
     texts, unit_um = drawn
     found = rfb_misses(read_devices(texts["kaht_rfb"], "res_"), unit_um)
     assert not found, "kaht_rfb: " + "; ".join(found)
+
+
+def test_drawn_sources_are_interleaved(drawn):
+    texts, unit_um = drawn
+    found = bias_misses(read_devices(texts["kaht_bias"], "pfet"), unit_um)
+    assert not found, "kaht_bias: " + "; ".join(found)
 
 
 def test_missing_layout_fails(tmp_path):
@@ -321,3 +401,47 @@ def test_ext_without_devices_is_an_error(text):
 def test_text_that_is_no_ext_is_an_error():
     with pytest.raises(ExtError):
         read_devices(case("rfb_good.ext.txt").replace("tech sky130A", ""), "res_")
+
+
+# ---- the source row rules on hand-written cases ----------------------------------------------------------------
+
+def bias_case(text):
+    return bias_misses(read_devices(text, "pfet"), CASE_UNIT_UM)
+
+
+def test_good_sources_pass():
+    assert bias_case(case("bias_good.ext.txt")) == []
+
+
+def test_swapped_sources_are_caught():
+    found = bias_case(case("bias_swapped.ext.txt"))
+    assert sum("where the interleave puts" in line for line in found) == 2
+    assert any(line.startswith("source centroids") for line in found)
+
+
+def test_missing_dummy_is_caught():
+    text = case("bias_good.ext.txt")
+    dummy = "device msubckt sky130_fd_pr__pfet_01v8 196 220 197 221 "
+    dropped = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(dummy))
+    assert dropped != text, "the left dummy's first finger was not found to drop"
+    assert bias_case(dropped) == ["27 source fingers make no row of 14 units"]
+
+
+def test_cascode_on_the_wrong_port_is_caught():
+    text = case("bias_good.ext.txt").replace('"e8"', '"e1"')
+    assert text != case("bias_good.ext.txt"), "the e8 cascode was not found"
+    found = bias_case(text)
+    assert "no source units on e8" in found
+    assert sum("where the interleave puts" in line for line in found) == 4
+
+
+def test_shorted_sources_are_caught():
+    """Both cascodes of e1 and e8 on one inner net: the sources are shorted, and no unit can be told apart."""
+    text = case("bias_good.ext.txt").replace("a_16696_220#", "a_9946_220#")
+    assert text != case("bias_good.ext.txt"), "the e8 units' net was not found"
+    assert bias_case(text) == ["the cascodes of e1 and e8 share their inner net a_9946_220#"]
+
+
+def test_garbled_sources_are_an_error():
+    with pytest.raises(ExtError):
+        read_devices(case("bias_garbled.ext.txt"), "pfet")

@@ -32,7 +32,7 @@ KEY = {
     "cmp": ["t_dec_ns", "wrong_decisions", "tail1_vds_mv"],
     "loop": ["op_gain", "vocm_mv", "ugf_dm_mhz", "ugf_cm_mhz"],
     "gain": ["vout_mv", "vocm_mv"],
-    "startup": ["ie1_ua", "ie8_ua"],
+    "startup": ["ve1_mv", "ve8_mv"],
 }
 
 

@@ -49,6 +49,7 @@ The pins of the two parts are listed in the table below. Analog levels are refer
 | vdd | kaht_analog | supply | 1.62 to 1.98 V |
 | vss | kaht_analog | supply | ground, substrate |
 | iref | kaht_analog | input | reference current, 10 uA drawn out of the pin by the chip (section 7) |
+| en | both | input | enable, asynchronous, low resets the controller and powers kaht_analog down |
 | outp, outn | kaht_analog | output | differential output to the ADC, 2 pF a side |
 | cal | both | kaht_ctrl to kaht_analog | high shorts the amplifier's inputs to e1 |
 | half | both | kaht_ctrl to kaht_analog | high turns the half-step cell on |
@@ -56,7 +57,6 @@ The pins of the two parts are listed in the table below. Analog levels are refer
 | cmp_clk | both | kaht_ctrl to kaht_analog | comparator clock, a rising edge decides |
 | cmp | both | kaht_analog to kaht_ctrl | comparator decision, high when outp > outn |
 | clk | kaht_ctrl | input | 100 kHz clock |
-| en | kaht_ctrl | input | enable, asynchronous, low resets the controller |
 | done | kaht_ctrl | output | high when the calibration has finished and the output has settled |
 
 ## 4. Operation
@@ -85,10 +85,19 @@ after en rises.
 At 100 kHz done is raised 56 clock cycles (560 us) after en rises. The half-step cell is on during the search
 and off afterwards, which centres the residual offset within about +/- 0.5 of a step instead of [0, 1).
 
-### 4.3 Power-up
+### 4.3 Power-up and power-down
 
 The bias has no zero-current state and needs no start-up circuit. en can be raised together with the supply,
 because the 16-cycle wait covers the start-up time given in section 8.
+
+With en low, kaht_analog is powered down. kaht_bias opens the iref pin on the pin's side of its input
+diode, so the chip's sink draws no current through the IP and the pin falls towards vss, and it takes every
+bias line to its off rail (vbp and vbpc to vdd, vbn and vbnc to vss). The controller is held in reset at the
+same time, so cal and half are high and the code is 32. The supply current left is mostly the output
+common-mode divider of kaht_amp. When en rises with the supply up, the bias and the output common mode
+settle within the wake time of section 8, which is inside the controller's 18-cycle wait, and a new
+calibration follows. en may fall at any point of the sequence: the search then starts again from the
+beginning on the next rising edge.
 
 ## 5. Electrical characteristics
 
@@ -177,6 +186,12 @@ resistor, so that iref x R(res_high_po) is independent of process and nearly ind
 trim step is a fixed fraction of iref x R(res_high_po), so a plain constant current moves the step with the
 resistor's corner. The benches model the reference as a 1.2 V source over a res_high_po resistor, mirrored into
 iref.
+
+The pin sits one diode below vdd less a small drop in the power-down switch. A sink that leaves itself about
+0.25 V at ss, 1.62 V, -40 C keeps its output resistance above 10 MOhm there.
+
+<!-- datasheet pin: start -->
+<!-- datasheet pin: end -->
 
 <!-- datasheet iref: start -->
 The table below gives the trim step (trim bench, input-referred) and the residual offset after

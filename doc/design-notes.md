@@ -9,9 +9,15 @@ whether they come from the schematic, the model or an extracted layout.
   ss_cold, ss_hot and ff_hot): delta-VBE = 42.54, 54.88, 73.10 mV at -40, 27, 125 C against the ideal 41.78,
   53.78, 71.35 mV: +1.82%, +2.03%, +2.45%, nearly the same at every process corner. The ratio V(125)/V(-40)
   is 1.718, +0.6% from 1.708.
-- Cause: the kit's W3p40L3p40 model. Its current gain falls at the lower current density of the eight units
-  (beta about 14 at 10 uA in the single unit), so the collector currents are not in the emitters' 1:8 ratio.
-  The architecture's budget (base-current and resistance terms +0.1 to +0.2%) did not include this.
+- Cause: the kit's W3p40L3p40 model at the single unit's current density. This note first put it down to a
+  current gain that falls in the eight units, and that was wrong. A trial of the pair alone (review of the built
+  specification, finding A8) gives beta 14.39 in the unit and 14.30 in the eight at 10 uA, 27 C, the collector
+  currents' ratio within 0.02% of the emitters', and a resistor in each base moves the excess by under 0.07%.
+  The excess grows with the current (1.19, 1.31, 2.03 and 4.14% at 1, 3, 10 and 30 uA a side, 27 C), as the
+  model card's high-injection knee (ikf 0.39 mA, nkf 0.43, falling with temperature) and its reverse Early
+  voltage (var 4.3 V, acting on the unit's higher VBE) make it. The architecture's budget (base-current and
+  resistance terms +0.1 to +0.2%) did not include this. The specification fixes one unit at 10 uA, so the
+  excess stays in the output's mean.
 - Effect: with a gain of exactly 10, the whole sensor's err_pct would start at +2.0% at 27 C against the
   locked bound of 2.02%, and at +2.45% at 125 C against 2.32%.
 - Fix: R2/R1 is set to 10.000 by unit count (40:4), not centred +0.3% above 10 as the plan had it. The loop's
@@ -402,3 +408,66 @@ the centre and R2 outwards, a dummy at each end and the short units beyond the d
   transient's plot for them. The figures at tt are unchanged (`signoff sim signoff/kaht.toml whole --corner tt
   --samples 0`, schematic, kaht_pnp and kaht_rfb extracted: err_pct 1.3282, offset_mv 0.17949, code 32,
   idd_ua 144.15, the same spec/values.csv to the last digit).
+
+## kaht_bias drawn
+
+- Seen: the first draw of kaht_bias failed DRC at two places, via2.2 (via2 spacing 0.2 um) in KLayout and
+  via2.2 - 2 * via2.4 in Magic (`signoff run --only drc,lvs` on a scratch configuration that held kaht_bias
+  alone). Both were at a diode, xmpcd (vbpc) and xncd (vbnc), whose gate and drain stubs sit 0.395 um apart
+  and end on the same track. LVS matched at the first draw.
+- Cause: layout/kaht_core.tcl put a via2 on the track under every stub, and two 0.28 um via2 boxes 0.395 um
+  apart leave 0.115 um between them.
+- Fix: stubs of one net closer than 0.6 um share one via2 and a metal2 pad on their track. DRC (KLayout and
+  Magic) is clean, and LVS matches 36 devices and 11 ports.
+- Note that xrnc and xrpc are drawn as single straight units, turned to lie under the tracks, and not split
+  into shorter series units. Each res_high_po unit carries its own head resistance (about 0.9 kOhm), so five
+  20 um units would read 3.7% above one 100 um unit. The kit's snake geometry keeps two heads, but five
+  100 um segments extracted 3.8 um short of their 500 um in a probe, which would be 3.8% of a 100 um resistor.
+
+## Power-down and the iref sink
+
+The wake bench (benches/wake.spice) holds kaht_analog in its reset state with en low, then raises en, and the
+restart bench (benches/restart.spice) drops en in the middle of a search. Both met their rows at the first run
+on the schematic, with no change to the power-down section of kaht_bias. The failures met were in the benches
+and the planted fault.
+
+### The emitter currents could not be probed in the drawn kaht_bias
+
+- Seen: once kaht_bias had its layout key, `signoff sim signoff/kaht.toml wake --corner tt -j 2` stopped with
+  `RHS "abs(@m.xdut.xbias.xme1c.msky130_fd_pr__pfet_01v8_lvt[id])" invalid`. The start-up bench stops in the
+  same way.
+- Cause: the extracted netlist renumbers the devices and splits each cascode into fingers (X35, X42 for
+  xme1c), so no device keeps its schematic name.
+- Fix: the wake bench reads the emitter currents on the emitters' voltages, v(xdut.e1) and v(xdut.e8), which
+  are nets of kaht_analog. A current within 1% of its final value is a VBE within (kT/q) ln 1.01 of its own,
+  0.26 mV at 27 C. On the schematic both forms give the same wake time (35.41 us at tt, 43.36 us at ss_hot),
+  because the output common mode sets it: the emitter currents are within 1% 2.8 to 3.3 us after en rises.
+  benches/startup.spice still probes the devices.
+
+### A schematic patch did not reach the drawn kaht_bias
+
+- Seen: with tests/faults/iref_cut_behind_tie.patch applied to a copy of the tree as a patch of
+  cells/kaht_bias.spice alone, the wake bench at tt still gave idd_off_ua = 0.185 uA.
+- Cause: the benches simulate the netlist extracted from the drawn cell, and the layout script still drew the
+  tie on the diode's side of xmen.
+- Fix: the patch also moves the tie's end in the layout script's resistor table, and the fault's build is
+  `make draw`. In the copy, idd_off_ua is then 10.21 uA, with the iref pin at 1.67 V while off.
+
+### The restart bench read its code at the stop time
+
+- Seen: the first run of benches/restart.spice stopped with "no code at the end of the run", because each
+  `meas tran ... find ... at` at the transient's stop time (taken from a .csparam) failed with "out of
+  interval".
+- Cause: not traced. The whole bench reads at its stop time, written as a literal, without failing.
+- Fix: the code and done are read 0.1 us before the stop time, 5 us after done rises.
+
+### Standby current at ff_hot
+
+- Seen: wake.idd_off_ua is 0.15 to 0.21 uA at tt, ss_cold and ss_hot and 2.69 uA at ff_hot. The review of
+  the plan expected the vocm divider, about 0.25 uA, to dominate at ff 125 C.
+- Cause: with every bias line on its off rail, the DAC leaks 1.09 uA and the comparator 1.17 uA at ff_hot.
+  The amplifier draws 0.21 uA (mostly its divider), the input switches 0.21 uA, the logic buffers 0.01 uA and
+  kaht_bias under 1 nA (each block's supply through its own 0 V source in a scratch copy of kaht_analog,
+  averaged over the bench's standby window).
+- Fix: none. The row standby_current (5 uA at every corner) holds with 1.9 times margin, and the datasheet
+  states the corner figure.
