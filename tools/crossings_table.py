@@ -33,6 +33,8 @@ KEY = {
     "loop": ["op_gain", "vocm_mv", "ugf_dm_mhz", "ugf_cm_mhz"],
     "gain": ["vout_mv", "vocm_mv"],
     "startup": ["ve1_mv", "ve8_mv"],
+    "bias": ["ie1_ua", "iref_pin_v", "sink_cascode_v"],
+    "wake": ["vocm_mv"],
 }
 
 

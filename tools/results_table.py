@@ -86,7 +86,8 @@ def extracted(bench_folder):
 def source(names, cells, bench=""):
     """signoff's netlist, with the drawn cells named where the rest is the schematic; the project's commands
     that simulate no netlist, or a model beside it, say what they run."""
-    drawn = f"{' and '.join(cells)} extracted"
+    names = list(cells)
+    drawn = f"{', '.join(names[:-1])} and {names[-1]} extracted" if len(names) > 1 else f"{''.join(names)} extracted"
     if bench == "model":
         return "model against the schematic" + (f", {drawn}" if cells else "")
     if bench == "logic":

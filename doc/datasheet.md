@@ -152,9 +152,19 @@ runs of `make sweep-cal` on commit 42bf546, schematic with kaht_pnp and kaht_rfb
 ## 6. Temperature error
 
 The output is compared with the ideal 10 (kT/q) ln 8 and the difference is given in kelvin, as the error of a
-reading that takes the ideal slope. It comes mostly from the PNP pair's delta-VBE, which the kit's model puts
-1.8 to 2.5% above (kT/q) ln 8, and from the loop's gain error. The calibration removes the amplifier's offset
-but not these, so a chip that needs a smaller error must trim the slope at one temperature.
+reading that takes the ideal slope. Its mean comes from the PNP pair's delta-VBE, which the kit's model puts
+1.8 to 2.5% above (kT/q) ln 8 at 10 uA a side (the model's high-injection knee and reverse Early voltage act
+on the single unit's higher current density), less the loop's gain error. Its spread comes from the pair's
+own mismatch, the emitter currents' ratio, the residual offset within +/- half a trim step and the gain's
+spread. The calibration removes the amplifier's offset but none of these, so a chip that needs a smaller
+error must trim the slope at one temperature.
+
+The table below gives the function error of the nominal run beside its spread over mismatch samples, which is
+what a population of parts shows. Note that the nominal run's offset is zero, so its search ends on the
+half-step tie and its residual sits at minus half a step, which lowers its error by 0.3 to 0.45%. The mean of
+the samples is therefore the better figure for a typical part. At the hot corners the mean sits close to the
+locked +/-2.32% bound, and no design change short of another PNP current density can move it (design notes,
+"The PNP pair gives delta-VBE 1.8-2.5% above (kT/q) ln 8").
 
 <!-- datasheet kelvin: start -->
 The whole bench calibrates at each corner's temperature and reads the output after release. The error

@@ -193,6 +193,8 @@ resistor corner), so the miss at ss_hot is gm1's fall at 125 C, and the loads, n
   times the mirror's area halves the currents' part; swapping the two emitter sources between conversions
   (dynamic element matching) would remove it. Left for the next review of the plan; the model of the next
   step should carry the ratio's spread.
+- Later: the emitter sources were given 15 times their area and interleaved in the drawn kaht_bias (next
+  notes, "Emitter sources matched"), and the own row function_mc now judges every sample.
 
 ## Sizing rationale moved out of the cells
 
@@ -442,7 +444,8 @@ and the planted fault.
   are nets of kaht_analog. A current within 1% of its final value is a VBE within (kT/q) ln 1.01 of its own,
   0.26 mV at 27 C. On the schematic both forms give the same wake time (35.41 us at tt, 43.36 us at ss_hot),
   because the output common mode sets it: the emitter currents are within 1% 2.8 to 3.3 us after en rises.
-  benches/startup.spice still probes the devices.
+  benches/startup.spice reads the emitters in the same way. Its settle time at tt is 41.25 us, against
+  41.20 us with the device probes on the schematic.
 
 ### A schematic patch did not reach the drawn kaht_bias
 
@@ -471,3 +474,35 @@ and the planted fault.
   averaged over the bench's standby window).
 - Fix: none. The row standby_current (5 uA at every corner) holds with 1.9 times margin, and the datasheet
   states the corner figure.
+
+## Emitter sources matched
+
+- Seen: I(e1)/I(e8) - 1 spread with a sigma of 0.63 to 0.93% over the corners (20 samples, benches/bias.spice,
+  schematic, the first cut's sources of 137.6 um^2 and the ideal sink of the earlier iref model). The own row
+  emitter_ratio asks +/-0.75% in every sample.
+- Cause: the sources' area. Their VT mismatch moves the ratio by gm/I x sigma(VT), about 0.9% at this size.
+- Fix: each of e1, e8 and idac is four units of W 35.5, L 15 (2130 um^2 a source, 15 times the first cut),
+  interleaved A B C C B A A B C C B A in the drawn row. The plain W/L of 8.6 at L = 15 (four units of
+  W 32.25) carried 9.09 uA against the diode's 9.99 uA at tt, so W was raised to 35.5 for 9.97 uA. The ratio's
+  sigma is now 0.14 to 0.20% on the extracted cell (kaht_core.toml's emitter_ratio, 20 samples a corner).
+- Note that the long sources follow the diode (L = 2) less closely over temperature than the L = 4 sources
+  did: at ss_cold they carry 9.32 uA against 8.9 uA before, at ss_hot 8.28 against 8.57 uA and at ff_hot
+  10.68 against 11.1 uA (bias bench, ideal sink). The trim step follows idac and stays at 0.353 to 0.385 mV
+  (trim bench at the four corners, -40 and 125 C), inside its 0.33 to 0.40 mV row.
+
+## The benches' sink lost current in a plain mirror
+
+- Seen: with the chip's sink modelled as an nfet_01v8 diode and a cascoded copy on the iref pin, the emitter
+  currents fell from 9.97 to 9.18 uA at tt (bias bench). With the copy cascoded but the diode plain, the copy
+  held its drain at 0.17 V against the diode's VGS of about 0.7 V.
+- Cause: channel-length modulation of the copy at L = 2, at a drain voltage a quarter of the diode's.
+- Fix: the diode is cascoded as the copy is, so both bottom devices sit at the same drain voltage, and the
+  emitter currents are 9.90 uA at tt.
+- Seen next: the sink's output resistance at the pin's own voltage was 3.2 to 9.0 MOhm at ss_cold (pin near
+  0.30 V) for cascodes of W 10 to 20 and gate diodes of W/L 1/2 to 1/20 of the unit's (DC sweep of the sink
+  alone, +/-50 mV about the pin's voltage, a scratch deck).
+- Cause: the cascode's gate bias left either the bottom device at the edge of saturation or the cascode
+  with too little drain voltage, at a pin 0.3 V above vss.
+- Fix: bottom devices W 20, L 4; cascodes W 40, L 2 (lower Vdsat); the cascodes' gate diode W 4, L 4. The
+  output resistance is then 16 MOhm at ss_cold and 49 to 77 MOhm at the other corners, and the sink's
+  cascode keeps 0.15 V of drain voltage at ss_cold (bias bench, sink_cascode_v).
