@@ -86,8 +86,7 @@ def extracted(bench_folder):
 def source(names, cells, bench=""):
     """signoff's netlist, with the drawn cells named where the rest is the schematic; the project's commands
     that simulate no netlist, or a model beside it, say what they run."""
-    names = list(cells)
-    drawn = f"{', '.join(names[:-1])} and {names[-1]} extracted" if len(names) > 1 else f"{''.join(names)} extracted"
+    drawn = f"{', '.join(cells[:-1])} and {cells[-1]} extracted" if len(cells) > 1 else f"{''.join(cells)} extracted"
     if bench == "model":
         return "model against the schematic" + (f", {drawn}" if cells else "")
     if bench == "logic":
