@@ -9,7 +9,7 @@ SO := build/rtl/kaht_ctrl_cosim.so
 RTL := rtl/kaht_ctrl_cosim.v rtl/kaht_ctrl.sv
 CROSSINGS_CONFIG := crossings/kaht_crossings.toml
 CROSSINGS := ss_cold_hv:-40 ff_hot_lv:125 ss_rlow_cold:-40 ss_rlow_hot:125 ff_rhigh_cold:-40 ff_rhigh_hot:125
-CROSSING_BENCHES := insw dac cmp loop gain startup bias wake
+CROSSING_BENCHES := insw dac cmp loop gain startup bias
 LAYOUT := build/layout/kaht_pnp.mag build/layout/kaht_rfb.mag build/layout/kaht_bias.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -66,7 +66,8 @@ corners: $(SO) $(LAYOUT) | tools
 
 # Each block's shortest bench once at each crossing, outside CI, two runs at a time: kaht_insw (insw), kaht_dac
 # (dac), kaht_cmp (cmp), kaht_amp (loop), kaht_pnp and kaht_rfb (gain), kaht_bias and the chain (startup),
-# kaht_bias alone (bias) and the power-down (wake).
+# kaht_bias alone (bias). The wake bench is left out, since signoff sim would hold its typical-only row
+# standby_current_tt at every crossing.
 # Each run is held at its crossing's temperature with --at, since the loop's rows would otherwise repeat it at
 # -40, 27 and 125 C. Every run is made and tabulated; make fails at the end if any of them failed.
 crossings: $(LAYOUT) | tools

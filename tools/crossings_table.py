@@ -34,7 +34,6 @@ KEY = {
     "gain": ["vout_mv", "vocm_mv"],
     "startup": ["ve1_mv", "ve8_mv"],
     "bias": ["ie1_ua", "iref_pin_v", "sink_cascode_v"],
-    "wake": ["vocm_mv"],
 }
 
 
