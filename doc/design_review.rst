@@ -10,17 +10,18 @@ Kaht design review record
 1. Findings and their tests
 ---------------------------
 
-The plan was reviewed before any circuit existed (findings R1 to R9), and the first cut of the whole circuit
-was reviewed again (findings A1 to A7). Each finding is listed below with the case that fails without its fix,
+The plan was reviewed before any circuit existed (findings R1 to R9), the first cut of the whole circuit
+was reviewed again (findings A1 to A7), and the built specification with the plan beyond it once more
+(findings A8 to A17; A11 to A15 are the thermal-shutdown comparator's, which is not built yet). Each finding is listed below with the case that fails without its fix,
 its severity, the fix or the reason for none, and the test or run that covers it. Severity is high where a
 binding row fails, medium where a row holds with too little margin or a fault could pass unseen, and low where
 only a record or a budget is affected. Locked rows are the specification's (signoff/kaht.limits.toml); own rows
 are the project's (signoff/kaht.toml, signoff/kaht_core.toml).
 
 Figures today are from `signoff run signoff/kaht.toml` (SIGNOFF PASS) and `signoff run signoff/kaht_core.toml`
-(SIGNOFF PASS) in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-25 18:12 UTC on commit fb86ac3,
-on the schematic with kaht_pnp and kaht_rfb extracted from their layout (signoff/kaht_core.toml on the layout
-alone), unless a row names another run.
+(SIGNOFF PASS) in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-26 00:13 UTC on commit a2ca1ac,
+on the schematic with kaht_bias, kaht_pnp and kaht_rfb extracted from their layout (signoff/kaht_core.toml on
+the layout alone), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ alone), unless a row names another run.
      - A CMFB of differential pairs switches off at the full output (ss_hot, 357 mV from vocm a side).
      - high
      - Resistive CM sensing (two 40 MOhm res_high_po strings) into one error amplifier.
-     - Locked pm_cm on the loop bench at the full output; whole bench vocm_mv. pm_cm 77.2-78.4 deg over the corners at -40, 27 and 125 C (met, >= 50); output CM of the whole bench 800, 899, 813 and 1005 mV at ss_cold, tt, ss_hot and ff_hot.
+     - Locked pm_cm on the loop bench at the full output; whole bench vocm_mv. pm_cm 77.1-78.4 deg over the corners at -40, 27 and 125 C (met, >= 50); output CM of the whole bench 801, 899, 812 and 1003 mV at ss_cold, tt, ss_hot and ff_hot.
    * - R2
      - Benches at a balanced operating point pass while the circuit at 10 x delta-VBE fails.
      - medium
@@ -45,60 +46,60 @@ alone), unless a row names another run.
      - One resistively loaded preamplifier stage can't give a gain of 20 with headroom at ss_hot.
      - high
      - Two stages of about x5 to x8 each, I x R about 0.3 V.
-     - Own rows preamp_gain and preamp_level (cmp bench) at every corner. preamp_gain 36.0-67.0 (met, >= 20); preamp_level 1.30-1.64 V (met, >= 1).
+     - Own rows preamp_gain and preamp_level (cmp bench) at every corner. preamp_gain 35.7-66.7 (met, >= 20); preamp_level 1.30-1.64 V (met, >= 1).
    * - R4
      - Standard-device switches are off at ss_cold (emitter at 0.85 V).
      - high
      - nfet_01v8_lvt switches with the body on the emitter side (p-well in deep n-well).
-     - Own row switch_ron (insw bench) at every corner; planted fault switch_body_on_vss. switch_ron 156-387 Ohm (met, <= 1000; worst ss_cold); switch_body_on_vss caught by switch_ron: 1166 Ohm at ss_cold.
+     - Own row switch_ron (insw bench) at every corner; planted fault switch_body_on_vss. switch_ron 156-389 Ohm (met, <= 1000; worst ss_cold); switch_body_on_vss caught by switch_ron: 1179 Ohm at ss_cold.
    * - R5
      - A trim step from a resistor drop and a constant current follows the resistor corner (reach 9.1 mV).
      - high
      - Replica-biased DAC with V_x = idac x R(res_high_po); iref modelled as a bandgap over res_high_po.
-     - Own row trim_step; locked trim_range_neg and trim_range_pos at -40 and 125 C. trim_step 0.345-0.388 mV (met, 0.33-0.40); trim_range_neg and trim_range_pos 10.86-12.23 mV (met, >= 10).
+     - Own row trim_step; locked trim_range_neg and trim_range_pos at -40 and 125 C. trim_step 0.351-0.382 mV (met, 0.33-0.40); trim_range_neg and trim_range_pos 11.05-12.04 mV (met, >= 10).
    * - R6
      - The residual budget left out DNL, noise and settling (0.58 mV with 0.5 LSB of DNL).
      - medium
      - Top bits unary, unit cells of 80 um^2, 4 cycles a bit; every term in the budget.
-     - Locked offset_cal (8 samples a corner); own row dac_dnl; noise bench (estimate from .noise). offset_cal 0.001-0.175 mV over 32 samples (met, <= 0.5); dac_dnl -0.077..0.083 LSB, mean +/- 3 sigma (met, +/-0.2). The noise bench has no row, so `signoff run` skips it; run alone (`signoff sim signoff/kaht.toml noise --corner tt|ss_hot`, 2026-12-25 14:50 UTC, extracted core, estimate from .noise) it gives 45.1 and 48.6 uV rms input-referred, 3 sigma 0.135 and 0.146 mV, above the plan's 0.10 mV; the residual still holds (offset_cal above). `make sweep-cal` (doc/sweep-cal.md, commit 42bf546, on the model with spreads from the transistor benches and the noise estimate) found no residual above 0.5 mV in 5000 draws at each corner; the largest was 0.367 mV (ff_hot).
+     - Locked offset_cal (8 samples a corner); own row dac_dnl; noise bench (estimate from .noise). offset_cal 0.001-0.217 mV over 32 samples (met, <= 0.5); dac_dnl -0.106..0.087 LSB, mean +/- 3 sigma (met, +/-0.2). The noise bench has no row, so `signoff run` skips it; run alone (`signoff sim signoff/kaht.toml noise --corner tt|ss_hot`, 2026-12-25 14:50 UTC, extracted core, estimate from .noise) it gives 45.1 and 48.6 uV rms input-referred, 3 sigma 0.135 and 0.146 mV, above the plan's 0.10 mV; the residual still holds (offset_cal above). `make sweep-cal` (doc/sweep-cal.md, commit 42bf546, on the model with spreads from the transistor benches and the noise estimate) found no residual above 0.5 mV in 5000 draws at each corner; the largest was 0.367 mV (ff_hot).
    * - R7
      - The gain budget assumed nominal resistors and a gm1 that 20 uA does not give.
      - high
      - Gain-boosted NMOS cascodes and 40 MOhm CM strings for a loop gain over 220; R2/R1 centred (A1).
-     - Locked gain row, 20 samples at every corner; own row loop_gain. gain 9.935-9.986 over 20 samples at every corner (met, 9.9-10.1); loop_gain 229-345 (met, >= 220; worst ss_hot).
+     - Locked gain row, 20 samples at every corner; own row loop_gain. gain 9.935-9.990 over 20 samples at every corner (met, 9.9-10.1); loop_gain 230-344 (met, >= 220; worst ss_hot).
    * - R8
      - Three settling cycles a bit are only 4.5 tau at ss_hot.
      - medium
      - Four cycles a bit.
-     - Whole bench at ss_hot (locked function and offset_cal). Whole bench at ss_hot: err_pct 1.527%, offset_mv 0.183, code 32; offset_cal at ss_hot within the 32 samples above. The search trace at tt is the datasheet's figure 2 (doc/search_trace.png, `make plots` on commit 42bf546): each trial settles within its 4 cycles.
+     - Whole bench at ss_hot (locked function and offset_cal). Whole bench at ss_hot: err_pct 1.469%, offset_mv 0.175, code 32; offset_cal at ss_hot within the 32 samples above. The search trace at tt is the datasheet's figure 2 (doc/search_trace.png, `make plots` on commit 42bf546): each trial settles within its 4 cycles.
    * - R9
      - The input pair's tail loses its headroom at ss_cold with the n-well on vdd.
      - high
      - n-well of the pair on its common source; lvt bin with small kt1.
-     - Own row tail_headroom (amp bench) at every corner. tail_headroom 75-1094 mV (met, >= 50; worst ss_cold).
+     - Own row tail_headroom (amp bench) at every corner. tail_headroom 75-1095 mV (met, >= 50; worst ss_cold).
    * - A1
      - The gain row held by 0.007 (9.907 at ss_hot, sample 14); function error up to 2.27% in the whole
        bench's mismatch samples, where no row judges it.
      - medium
      - Two short trim units a side lift R2/R1 by 0.27% (doc/design-notes.md, "Gain and function margin").
-     - Locked gain and function rows; the whole bench's mismatch samples in section 2. gain_margin 9.935-9.986 over 20 samples at every corner (met, 9.92-10.08); function_margin 1.035-1.818% over the corners (met, +/-2.0); function 1.035-1.818% (met, +/-2.32). The mismatch samples of section 2 reach 2.66% (ss_cold, sample 5), which no row judges: the emitter currents' ratio, not the gain (doc/design-notes.md, "Function error under mismatch"); not fixed in this step.
+     - Locked gain and function rows; the whole bench's mismatch samples in section 2. gain_margin 9.935-9.990 over 20 samples at every corner (met, 9.92-10.08); function_margin 1.056-1.733% over the corners (met, +/-2.0); function 1.056-1.733% (met, +/-2.32). The mismatch samples, which reached 2.66% before A8, are now judged by the own row function_mc (A8).
    * - A2
      - gm1 of 0.45 mS at 125 C needs about 72 uA of tail in an lvt pair.
      - low
      - Budget withdrawn; the loop gain that it stood for is a row of its own.
-     - Own row loop_gain. loop_gain 229-345 (met, >= 220); gm1 at 125 C 0.339 mS (ss_hot) and 0.427 mS (ff_hot), printed by the amp bench, judged by no row.
+     - Own row loop_gain. loop_gain 230-344 (met, >= 220); gm1 at 125 C 0.337 mS (ss_hot) and 0.423 mS (ff_hot), printed by the amp bench, judged by no row.
    * - A3
      - The loop bench ran on B-source emitters and a DAC stand-in, so a drawn kaht_pnp never entered the loop.
      - medium
      - The loop bench drives the amplifier from kaht_bias, kaht_pnp, kaht_insw and kaht_rfb, with kaht_dac on
        pins and kaht_cmp idle; kaht_amp_core and kaht_amp_fb are leaf cells.
-     - Locked pm_dm and pm_cm with the extracted kaht_pnp and kaht_rfb in the loop. pm_dm 86.3-88.7 deg (met, >= 60); pm_cm 77.2-78.4 deg (met, >= 50); both with kaht_pnp and kaht_rfb extracted in the loop.
+     - Locked pm_dm and pm_cm with the extracted kaht_pnp and kaht_rfb in the loop. pm_dm 86.3-88.8 deg (met, >= 60); pm_cm 77.1-78.4 deg (met, >= 50); both with kaht_bias, kaht_pnp and kaht_rfb extracted in the loop.
    * - A4
      - The plan did not say how the core is drawn or judged.
      - medium
      - layout/kaht_core.tcl draws kaht_pnp and kaht_rfb; signoff/kaht_core.toml signs them off; every locked
        row of signoff/kaht.toml runs on the extracted core.
-     - DRC, LVS and extraction in signoff/kaht_core.toml, own rows pnp_dvbe and rfb_ratio. signoff/kaht_core.toml SIGNOFF PASS: DRC clean, LVS 25 devices and 3 ports (kaht_pnp) and 92 devices and 7 ports (kaht_rfb) match; pnp_dvbe 1.78-2.49% (met, 1.0-3.0); rfb_ratio 10.001-10.05 over 20 samples (met, 10.00-10.06).
+     - DRC, LVS and extraction in signoff/kaht_core.toml, own rows pnp_dvbe and rfb_ratio. signoff/kaht_core.toml SIGNOFF PASS: DRC clean, LVS 25 devices and 3 ports (kaht_pnp), 92 devices and 7 ports (kaht_rfb) and 36 devices and 11 ports (kaht_bias) match; pnp_dvbe 1.78-2.49% (met, 1.0-3.0); rfb_ratio 10.001-10.05 over 20 samples (met, 10.00-10.06).
    * - A5
      - The review record had no severity and no fix-or-reason column.
      - low
@@ -109,58 +110,113 @@ alone), unless a row names another run.
        before the residual's 0.29%).
      - medium
      - Function target +/-2.0% at every corner; R2/R1 above 10 by a short R2 segment, no larger units.
-     - Locked gain and function rows; residual of the whole bench at the hot corners. function_margin at ss_hot 1.527% and at ff_hot 1.818% (met, +/-2.0); offset_cal at the hot corners within the 32 samples above.
+     - Locked gain and function rows; residual of the whole bench at the hot corners. function_margin at ss_hot 1.469% and at ff_hot 1.733% (met, +/-2.0); offset_cal at the hot corners within the 32 samples above.
    * - A7
      - e1 on a corner unit, or an A and a B unit swapped, passes DRC, LVS and every DC figure.
      - medium
      - A layout test reads the drawn cells' devices, positions and nets.
      - tests/test_layout.py in `make test`; planted fault layout_swap_ab (signoff/kaht_core.toml) caught: the layout test exits 1 and names where ABBA puts the swapped units.
 
+   * - A8
+     - The main function misses its locked bound under mismatch and the nominal run hides it: 6 of 20 whole
+       samples above 2.32% at ff_hot (fbcbbc1); I(e1)/I(e8) sigma 0.95%.
+     - high
+     - Emitter and DAC sources of four units each at 15 times the area, interleaved in the drawn kaht_bias; the
+       function's distribution reported from samples. The mean is the kit pair's excess and stays.
+     - Own rows emitter_ratio (kaht.toml and, on the extracted cell, kaht_core.toml) and function_mc. emitter_ratio -0.28..+0.42% over 20 samples at every corner (met, +/-0.75); function_mc 1.03-2.28% over 8 samples at every corner (met, +/-2.32; ff_hot 1.84-2.28%). `make function-mc` (doc/function_mc.md, commit fc493c3, 20 samples a corner, extracted kaht_bias, kaht_pnp and kaht_rfb): every sample within 2.32%; ff_hot mean 1.98%, sigma 0.18%, largest 2.28%; ss_cold mean 1.51%, sigma 0.32%, largest 2.03%. Mean + 3 sigma at ff_hot is 2.51%, so a part beyond the bound remains possible at the hot corners, as the plan's analysis says.
+   * - A9
+     - No power-down: the analog part draws 130-163 uA whatever en does.
+     - medium
+     - en through a kit buffer into kaht_bias: the iref pin cut ahead of the tie, vbp and vbpc to vdd, vbn and
+       vbnc to vss; the controller resets on the same en.
+     - Own rows standby_current_tt, standby_current, wake_time (wake bench) and restart_offset (restart bench); fault iref_cut_behind_tie. standby_current 0.152-2.69 uA (met, <= 5; ff_hot the highest, DAC and comparator leakage); standby_current_tt 0.185 uA (met, <= 1); wake_time 32.5-43.4 us (met, <= 100); restart_offset 0.178 mV after en dropped with bits 5 to 3 decided (met, <= 0.5); iref_cut_behind_tie caught by standby_current_tt: 10.2 uA at tt.
+   * - A10
+     - The emitter sources' matching was undrawn, so no gradient was seen by any row.
+     - medium
+     - kaht_bias drawn by layout/kaht_core.tcl, the source units in one row between dummies; a layout test of
+       their order and centroid.
+     - kaht_core.toml: DRC clean, LVS 36 devices and 11 ports, emitter_ratio on the extracted cell (above); tests/test_layout.py; layout fault bias_swap_e1_e8 caught (the layout test names where the interleave puts the units). kaht_bias is 561.5 x 30.1 um, 16916 um^2.
+   * - A11
+     - The thermal-shutdown comparator does not exist.
+     - medium
+     - kaht_tsd on outp and outn, threshold from an iref copy in a res_high_po string, four settings, hysteresis.
+     - Not built yet: the next work of the plan.
+   * - A12
+     - Seven of nine analog cells were undrawn.
+     - low
+     - The rest drawn, each with its own row, then one placed kaht_analog.
+     - kaht_bias is now drawn (A10); kaht_insw, kaht_amp_core, kaht_amp_fb, kaht_dac and kaht_cmp are not yet.
+   * - A13
+     - The threshold copy's ratio to iref would be about five times its budget, through the 32 um^2 input diode.
+     - medium
+     - Input diode and threshold copy about 1500 um^2 each; an own row on the copy's ratio.
+     - Not built yet (kaht_tsd, A11). The input diode is still 32 um^2 (W 16, L 2), since the copies at L = 2 (amplifier, DAC, bias branches) take their current from it.
+   * - A14
+     - The controller's hot rules lose the hysteresis on every en cycle.
+     - medium
+     - hot held in a register that en does not reset.
+     - Not built yet (kaht_tsd, A11).
+   * - A15
+     - Centring the threshold string on vocm would load a 2.4 MOhm node.
+     - medium
+     - vocm on a gate only, the string's midpoint held by a local loop.
+     - Not built yet (kaht_tsd, A11).
+   * - A16
+     - The benches' iref sink had no compliance, so power-down would be judged on a pin driven far below vss.
+     - medium
+     - The chip's sink modelled as a cascoded nfet_01v8 mirror (benches/iref.spice), in every bench that feeds iref.
+     - wake_time (the sink's recovery included) and standby_current above; the iref pin falls to within 1 uV of vss with en low (wake bench, every corner). Bias bench: the pin sits at 0.306 V at ss_cold with 0.15 V across the sink's cascode, and the sink's output resistance there is 16 MOhm (doc/design-notes.md, "The benches' sink lost current in a plain mirror"); at the crossing ss_rlow_cold it is 0.275 V with 0.10 V (section 3).
+   * - A17
+     - The function_mc estimate had the residual's sign reversed, and the mirror was not the lever at 125 C.
+     - low
+     - A8 rewritten on the measured samples; function_mc written with its best figure.
+     - function_mc (A8): met at its first run, so it never stood in signoff/pending. With the mirror matched the spread at ff_hot is 0.18% sigma (20 samples), against 0.41% before.
+
 2. Whole sensor under mismatch
 ------------------------------
 
 .. samples: start
 
-The whole bench's mismatch samples, generated by tools/samples_table.py from `signoff run` in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-25 18:12 UTC on commit fb86ac3 (14 min 37 s for the whole CI on 8 cores). Each sample
+The whole bench's mismatch samples, generated by tools/samples_table.py from `signoff run` in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-26 00:13 UTC on commit a2ca1ac (17 min 2 s for the whole CI on 8 cores). Each sample
 calibrates at its corner and is read after release: the function error err_pct (%), the residual
-offset offset_mv (mV, input-referred) and the code found. The schematic of every block but the
-drawn core, which is extracted.
+offset offset_mv (mV, input-referred) and the code found. The netlist is the
+schematic, kaht_bias, kaht_pnp and kaht_rfb extracted.
 
 ======== ======   =======   =========   ====
 corner   sample   err_pct   offset_mv   code
 ======== ======   =======   =========   ====
-tt            1     0.679       0.052     31
-tt            2     1.692       0.003     29
-tt            3     1.743       0.060     35
-tt            4     1.644       0.064     35
-tt            5     1.965       0.058     28
-tt            6     1.403       0.015     32
-tt            7     1.238       0.037     31
-tt            8     2.065       0.102     33
-ss_cold       1     0.077       0.060     31
-ss_cold       2     1.355       0.002     29
-ss_cold       3     1.695       0.122     35
-ss_cold       4     0.876       0.138     36
-ss_cold       5     2.659       0.173     27
-ss_cold       6     1.304       0.003     32
-ss_cold       7     0.885       0.063     31
-ss_cold       8     1.915       0.100     33
-ss_hot        1     1.173       0.045     31
-ss_hot        2     1.842       0.073     29
-ss_hot        3     1.810       0.046     35
-ss_hot        4     1.633       0.053     35
-ss_hot        5     1.727       0.053     28
-ss_hot        6     1.429       0.014     32
-ss_hot        7     1.352       0.056     31
-ss_hot        8     2.086       0.118     33
-ff_hot        1     1.537       0.013     31
-ff_hot        2     2.195       0.043     29
-ff_hot        3     2.005       0.049     35
-ff_hot        4     1.739       0.175     35
-ff_hot        5     2.191       0.045     28
-ff_hot        6     1.730       0.020     32
-ff_hot        7     1.766       0.001     31
-ff_hot        8     2.393       0.124     33
+tt            1     1.480       0.057     38
+tt            2     1.913       0.031     34
+tt            3     1.553       0.167     39
+tt            4     1.973       0.119     28
+tt            5     1.989       0.016     35
+tt            6     1.867       0.085     27
+tt            7     2.211       0.120     41
+tt            8     1.368       0.066     34
+ss_cold       1     1.399       0.001     38
+ss_cold       2     1.922       0.073     34
+ss_cold       3     1.094       0.156     39
+ss_cold       4     1.413       0.112     29
+ss_cold       5     2.028       0.064     35
+ss_cold       6     1.986       0.125     27
+ss_cold       7     1.846       0.050     42
+ss_cold       8     1.029       0.053     34
+ss_hot        1     1.618       0.077     38
+ss_hot        2     1.908       0.015     34
+ss_hot        3     2.108       0.091     39
+ss_hot        4     1.571       0.006     28
+ss_hot        5     1.926       0.001     35
+ss_hot        6     1.714       0.084     27
+ss_hot        7     2.032       0.093     41
+ss_hot        8     1.734       0.005     34
+ff_hot        1     2.284       0.188     37
+ff_hot        2     2.086       0.042     34
+ff_hot        3     2.195       0.217     39
+ff_hot        4     1.839       0.025     28
+ff_hot        5     2.081       0.095     35
+ff_hot        6     2.040       0.120     27
+ff_hot        7     1.925       0.141     41
+ff_hot        8     1.914       0.073     34
 ======== ======   =======   =========   ====
 
 .. samples: end

@@ -95,6 +95,9 @@ def source(names, cells, bench=""):
         return "routed controller (flow)"
     if names == {"schematic"} and cells:
         return f"schematic, {drawn}"
+    # signoff's word for a bench whose every cell takes the view that the configuration gives it
+    if names == {"configured"} and cells:
+        return drawn
     return ", ".join(sorted(names)) or "-"
 
 
