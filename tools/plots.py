@@ -16,7 +16,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from results_table import extracted
+from crossings_table import TableError, commit
+from results_table import extracted, source
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/kaht.toml"
@@ -56,15 +57,6 @@ def corners():
     if not found:
         raise PlotError(f"{LIMITS.relative_to(ROOT)} has no [[corner]]")
     return found
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise PlotError("git gave no commit for the captions")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
 def start(bench, folder, names, at=(), cores=CORES):
@@ -161,8 +153,7 @@ def table_file(path, names):
 
 
 def netlist(folder):
-    cells = extracted(folder)
-    return f"schematic, {' and '.join(cells)} extracted" if cells else "schematic"
+    return source({"schematic"}, extracted(folder))
 
 
 # ---- model over the sweep ----------------------------------------------------------------------------------
@@ -255,7 +246,7 @@ def iref_tables(out, table, whole, trim, stamp):
                         + f" | {spread:.1f} |")
     text += ["", f"Runs: `signoff sim {CONFIG} trim|whole --corner " + ",".join(c["name"] for c in table)
              + " --samples 0` with and without `--at iconst=1` (trim also with `--at temp=-40,27,125`), "
-             f"{netlist(out / 'trim-bandgap' / 'spec' / 'trim')}; commit {stamp}.", ""]
+             f"{netlist(out / 'trim-bandgap' / 'spec' / 'trim')}; {stamp}.", ""]
     (out / "iref.md").write_text("\n".join(text))
     return rows
 
@@ -473,7 +464,7 @@ def main():
         f"{model_figures['code']:g}).", "",
         f"Runs: `{sweep_command}` ({sweep_source}); `{model_command}` "
         f"({netlist(out / 'model' / 'spec' / 'model')}); rtl/kaht_model.sv in Icarus (tools/model_sweep_tb.sv); "
-        f"commit {stamp}.", ""]
+        f"{stamp}.", ""]
     (out / "sweep.md").write_text("\n".join(text))
 
     whole_folder = runs(out / "whole-bandgap", "whole", table)[point]
@@ -489,7 +480,7 @@ def main():
              for s in steps]
     text += ["", f"Code found {whole['bandgap'][point]['code']:g}, residual offset "
              f"{whole['bandgap'][point]['offset_mv']:.4f} mV. Run: the whole bench of `signoff sim {CONFIG} whole "
-             f"--corner {','.join(names)} --samples 0` ({whole_source}), its trace.txt; commit {stamp}.", ""]
+             f"--corner {','.join(names)} --samples 0` ({whole_source}), its trace.txt; {stamp}.", ""]
     (out / "search.md").write_text("\n".join(text))
 
     # ---- plots -------------------------------------------------------------------------------------------
@@ -500,10 +491,10 @@ def main():
         "# Captions", "",
         f"- doc/output_vs_temperature.png: kaht_analog at {typical['name']} ({typical['vdd']} V), code {code} held, "
         f"DC sweep -40 to 125 C in 5 C steps (benches/sweep_temp.spice, {sweep_source}), and rtl/kaht_model.sv "
-        f"with the model bench's fit at {typical['name']} ({netlist(out / 'model' / 'spec' / 'model')}); commit "
+        f"with the model bench's fit at {typical['name']} ({netlist(out / 'model' / 'spec' / 'model')}); "
         f"{stamp}.",
         f"- doc/search_trace.png: whole bench at {typical['name']} ({typical['vdd']} V, {typical['temp']} C), "
-        f"kaht_ctrl in d_cosim ({whole_source}), trace at 1 us steps; commit {stamp}.", ""]
+        f"kaht_ctrl in d_cosim ({whole_source}), trace at 1 us steps; {stamp}.", ""]
     (out / "captions.md").write_text("\n".join(captions))
     times.append(("make plots, all", time.monotonic() - begun))
     (out / "times.md").write_text("\n".join(f"- {what}: {seconds:.0f} s" for what, seconds in times) + "\n")
@@ -513,5 +504,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except PlotError as error:
+    except (PlotError, TableError) as error:
         sys.exit(f"plots: {error}")
