@@ -93,8 +93,9 @@ because the 16-cycle wait covers the start-up time given in section 8.
 With en low, kaht_analog is powered down. kaht_bias opens the iref pin on the pin's side of its input
 diode, so the chip's sink draws no current through the IP and the pin falls towards vss, and it takes every
 bias line to its off rail (vbp and vbpc to vdd, vbn and vbnc to vss). The controller is held in reset at the
-same time, so cal and half are high and the code is 32. The supply current left is mostly the output
-common-mode divider of kaht_amp. When en rises with the supply up, the bias and the output common mode
+same time, so cal and half are high and the code is 32. At typical the supply current left is mostly the
+output common-mode divider of kaht_amp. At ff, 125 C the leakage of the DAC and the comparator adds about
+2.3 uA (section 8). When en rises with the supply up, the bias and the output common mode
 settle within the wake time of section 8, which is inside the controller's 18-cycle wait, and a new
 calibration follows. en may fall at any point of the sequence: the search then starts again from the
 beginning on the next rising edge.
