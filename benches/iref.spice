@@ -20,8 +20,8 @@ gcas   vss nc bg vss {iconst * 10u / 1.2}
 
 * ---- sink on the pin ---------------------------------------------------------------------------------------
 * Wide-swing cascode, the diode cascoded alike so that the copy sits at the diode's own drain voltage. The
-* cascodes' gate diode at a fifth of the unit's W/L leaves the copy about 0.14 V of drain voltage at ss_cold,
-* where the pin sits near 0.3 V; output resistance 16 MOhm there, 50-80 MOhm at the other corners.
+* cascodes' gate diode at a fifth of the unit's W/L leaves the copy 0.16 V of drain voltage at ss_cold,
+* where the pin sits at 0.31 V. Output resistance 16 MOhm there, 49-77 MOhm at the other corners.
 xmdc nd nc ndd vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.6 pd=80.6
 xmd  ndd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xmcd nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
