@@ -506,3 +506,17 @@ and the planted fault.
 - Fix: bottom devices W 20, L 4; cascodes W 40, L 2 (lower Vdsat); the cascodes' gate diode W 4, L 4. The
   output resistance is then 16 MOhm at ss_cold and 49 to 77 MOhm at the other corners, and the sink's
   cascode keeps 0.15 V of drain voltage at ss_cold (bias bench, sink_cascode_v).
+
+## Master diode and threshold copy
+
+- Seen: every iref copy passed the 32 um^2 input diode (W 16, L 2), so a copy's ratio to iref spread with a
+  sigma of about 1.4% (idac/iref 1.46%), and the L = 15 sources drifted against that L = 2 diode over
+  temperature (+4.5% at ss_cold, -3.5% at the hot corners).
+- Cause: one short diode set both the long sources and the L = 2 branches.
+- Fix: a master diode of four source units (W 35.5, L 15) with its own lvt cascode sets vbs for e1, e8, idac
+  and the threshold copy ith (three units, 7.5 uA). One more unit, uncascoded, feeds an NMOS diode whose copy
+  draws 2.5 uA from a separate L = 2 diode on vbp for the L = 2 family. The sources now carry iref within
+  0.1% at every corner (bias bench). On the schematic, 20 samples a corner, ith's ratio to 0.75 x iref has a
+  sigma of 0.20 to 0.28% and its largest sample is 0.55% at ss_cold against the row's 0.6%. The pin stays
+  at 0.307 V at ss_cold. A 2 ms supply ramp with en high starts the cell at every corner, and a 0.5 uA step
+  on the pin settles without overshoot (scratch transients of kaht_bias alone).
