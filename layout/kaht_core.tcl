@@ -325,7 +325,7 @@ proc draw_kaht_rfb {} {
 # ---- kaht_bias -------------------------------------------------------------------------------------------------
 
 namespace eval bias {
-    variable row          {dummy a b c c b a a b c c b a dummy}
+    variable row          {dummy m a b c t c b a m t m a b c t c b a m f dummy}
     variable unit         {pfet_01v8 17.75 15 2}
     variable gap          1.5     ;# cell to cell: PMOS n-wells 1.27 apart at least
     variable ring_inset   0.265   ;# the generator's guard ring centre line inside the cell's box
@@ -341,35 +341,47 @@ namespace eval bias {
     variable first_track  1.2     ;# row bottom to the first track's centre line
     variable resistor_gap 1.5     ;# last track to the resistors' centre line
     variable clearance    0.6     ;# a resistor head's stub to any stub from the row
-    variable ports        {vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac}
+    variable ports        {vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith}
+    variable names        {vbs irefi nfd}   ;# inner nets the layout test reads
 }
 
-# Source units by their letter in the row as {drain gate source}
+# Source units by their letter in the row as {drain gate source}. The master (m), e1 (a), e8 (b), idac (c) and
+# the threshold copy (t) are mirrored about the row's tenth matched unit, so all five share one centroid; the
+# feed (f) closes the row.
 set bias::sources {
-    a     {ve1 vbp vdd}
-    b     {ve8 vbp vdd}
-    c     {vid vbp vdd}
+    m     {vm0 vbs vdd}
+    a     {ve1 vbs vdd}
+    b     {ve8 vbs vdd}
+    c     {vid vbs vdd}
+    t     {vth vbs vdd}
+    f     {nfd vbs vdd}
     dummy {vdd vdd vdd}
 }
 
 # Devices beside the source row as {name device w l nf drain gate source}, named as in cells/kaht_bias.spice,
 # w a finger's width. With two fingers the drain is the middle column.
 set bias::devices {
+    {xmmc   pfet_01v8_lvt 8   0.5 2 irefi vbpc  vm0}
     {xme1c  pfet_01v8_lvt 8   0.5 2 e1    vbpc  ve1}
     {xme8c  pfet_01v8_lvt 8   0.5 2 e8    vbpc  ve8}
     {xmidc  pfet_01v8_lvt 8   0.5 2 idac  vbpc  vid}
-    {xmic   pfet_01v8_lvt 8   0.5 2 irefi vbpc  vp0}
-    {xmi    pfet_01v8     8   2   2 vp0   vbp   vdd}
+    {xmthc  pfet_01v8_lvt 6   0.5 2 ith   vbpc  vth}
+    {xmic   pfet_01v8_lvt 4   0.5 1 vbpi  vbpc  vp0}
+    {xmi    pfet_01v8     4   2   1 vp0   vbp   vdd}
     {xmv    pfet_01v8     4   2   1 vbnc  vbp   vdd}
     {xmn    pfet_01v8     8   2   1 vbn   vbp   vdd}
     {xmpcd  pfet_01v8_lvt 4   0.5 1 vbpc  vbpc  rpc1}
+    {xmobs  pfet_01v8     1   0.5 1 vbs   en    vdd}
     {xmobp  pfet_01v8     1   0.5 1 vbp   en    vdd}
     {xmobpc pfet_01v8     1   0.5 1 vbpc  en    vdd}
     {xmenp  pfet_01v8     1   0.5 1 enb   en    vdd}
     {xmenn  nfet_01v8     0.5 0.5 1 enb   en    vss}
     {xmen   nfet_01v8     2   0.5 1 iref  en    irefi}
+    {xmobf  nfet_01v8     1   0.5 1 nfd   enb   vss}
     {xmobn  nfet_01v8     1   0.5 1 vbn   enb   vss}
     {xmobnc nfet_01v8     1   0.5 1 vbnc  enb   vss}
+    {xnfd   nfet_01v8     4   4   1 nfd   nfd   vss}
+    {xnfc   nfet_01v8     4   4   1 vbpi  nfd   vss}
     {xncd   nfet_01v8     1   0.5 1 vbnc  vbnc  rnc1}
     {xnbc   nfet_01v8     2   0.5 1 vbn   vbnc  nb1}
     {xnb    nfet_01v8     2   2   1 nb1   vbn   vss}
@@ -378,9 +390,10 @@ set bias::devices {
 
 # Resistors under the tracks, heads left and right, as {name l end end}
 set bias::resistors {
-    {xrtie 2   irefi vbp}
-    {xrnc  100 rnc1  vss}
-    {xrpc  120 vdd   rpc1}
+    {xrtie  2   irefi vbs}
+    {xrtiep 2   vbpi  vbp}
+    {xrnc   100 rnc1  vss}
+    {xrpc   120 vdd   rpc1}
 }
 
 proc bias::grid {value} {
@@ -463,7 +476,7 @@ proc bias::clear {xs value distance} {
 proc draw_kaht_bias {} {
     namespace upvar bias row row unit unit sources sources devices devices resistors resistors gap gap \
         stub stub track track track_width track_width first_track first_track resistor_gap resistor_gap \
-        clearance clearance head head head_end head_end ports ports
+        clearance clearance head head head_end head_end ports ports names names
     load kaht_bias
     box values 0 0 0 0
 
@@ -567,6 +580,11 @@ proc draw_kaht_bias {} {
         set_box [expr {$low - 0.3}] [expr {$track_y($net) - 0.1}] [expr {$low - 0.1}] [expr {$track_y($net) + 0.1}]
         label $net c metal3
         port make [incr index]
+    }
+    foreach net $names {
+        set low [lindex [dict get $spans $net] 0]
+        set_box [expr {$low - 0.3}] [expr {$track_y($net) - 0.1}] [expr {$low - 0.1}] [expr {$track_y($net) + 0.1}]
+        label $net c metal3
     }
     select top cell
     return [lmap {key cell} [array get bias::made] {set cell}]

@@ -25,8 +25,10 @@ TOLERANCE_UM = 0.005
 PNP_PITCH_UM = 6.44
 RING         = {(dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)} - {(0, 0)}
 CHAINS       = {"A": ("sp", "vip", "outn"), "B": ("sn", "vin", "outp")}
-SOURCE_ROW   = "D A B C C B A A B C C B A D"
-SOURCES      = {"A": "e1", "B": "e8", "C": "idac"}
+SOURCE_ROW   = "D M A B C T C B A M T M A B C T C B A M F D"
+SOURCES      = {"M": "irefi", "A": "e1", "B": "e8", "C": "idac", "T": "ith"}
+FEED         = {"F": "nfd"}
+SOURCE_GATE  = "vbs"
 
 DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
                       r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
@@ -174,8 +176,9 @@ def rfb_misses(devices, unit_um):
 # ---- kaht_bias -------------------------------------------------------------------------------------------------
 
 def source_letters(devices):
-    """Letter of each source's inner net, read from its cascode: the lvt PMOS with one end on e1, e8 or idac."""
-    letters = {}
+    """Letter of each source's inner net, read from its cascode: the lvt PMOS with one end on irefi (the master),
+    e1, e8, idac or ith. The uncascoded feed's inner net is its own."""
+    letters = {net: {letter} for letter, net in FEED.items()}
     for device in devices:
         if not device.model.endswith("_lvt"):
             continue
@@ -188,8 +191,8 @@ def source_letters(devices):
 
 
 def bias_misses(devices, unit_um):
-    """What the source row breaks of the rules: a dummy, A B C C B A A B C C B A and a dummy along one row, and
-    the units of e1 (A), e8 (B) and idac (C) on one centroid."""
+    """What the source row breaks of the rules: the interleave of SOURCE_ROW between dummies along one row, and the
+    units of the master (M), e1 (A), e8 (B), idac (C) and the threshold copy (T) on one centroid."""
     found = []
     letters = source_letters(devices)
     for inner, shared in letters.items():
@@ -203,7 +206,7 @@ def bias_misses(devices, unit_um):
         gate, source, drain = device.nets
         if {gate, source, drain} == {"vdd"}:
             fingers.append(("D", device))
-        elif gate == "vbp" and "vdd" in (source, drain):
+        elif gate == SOURCE_GATE and "vdd" in (source, drain):
             inner = drain if source == "vdd" else source
             if len(letters.get(inner, ())) == 1:
                 fingers.append((next(iter(letters[inner])), device))
@@ -419,12 +422,25 @@ def test_swapped_sources_are_caught():
     assert any(line.startswith("source centroids") for line in found)
 
 
+def test_threshold_unit_off_centre_is_caught():
+    """The centre's threshold unit and the master unit beside it change places: both centroids leave the row's."""
+    text = case("bias_good.ext.txt")
+    for x in ("60946", "64004", "67696", "70754"):
+        line = next(line for line in text.splitlines() if line.startswith(f"device msubckt sky130_fd_pr__pfet_01v8 {x} "))
+        swapped = line.replace("a_9946_220#", "@").replace("a_36946_220#", "a_9946_220#").replace("@", "a_36946_220#")
+        text = text.replace(line, swapped)
+    assert text != case("bias_good.ext.txt"), "the master and threshold units at the centre were not found"
+    found = bias_case(text)
+    assert sum("where the interleave puts" in line for line in found) == 2
+    assert any(line.startswith("source centroids") and "(ith)" in line for line in found)
+
+
 def test_missing_dummy_is_caught():
     text = case("bias_good.ext.txt")
     dummy = "device msubckt sky130_fd_pr__pfet_01v8 196 220 197 221 "
     dropped = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(dummy))
     assert dropped != text, "the left dummy's first finger was not found to drop"
-    assert bias_case(dropped) == ["27 source fingers make no row of 14 units"]
+    assert bias_case(dropped) == ["43 source fingers make no row of 22 units"]
 
 
 def test_cascode_on_the_wrong_port_is_caught():
@@ -437,9 +453,9 @@ def test_cascode_on_the_wrong_port_is_caught():
 
 def test_shorted_sources_are_caught():
     """Both cascodes of e1 and e8 on one inner net: the sources are shorted, and no unit can be told apart."""
-    text = case("bias_good.ext.txt").replace("a_16696_220#", "a_9946_220#")
+    text = case("bias_good.ext.txt").replace("a_23446_220#", "a_16696_220#")
     assert text != case("bias_good.ext.txt"), "the e8 units' net was not found"
-    assert bias_case(text) == ["the cascodes of e1 and e8 share their inner net a_9946_220#"]
+    assert bias_case(text) == ["the cascodes of e1 and e8 share their inner net a_16696_220#"]
 
 
 def test_garbled_sources_are_an_error():

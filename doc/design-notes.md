@@ -520,3 +520,10 @@ and the planted fault.
   sigma of 0.20 to 0.28% and its largest sample is 0.55% at ss_cold against the row's 0.6%. The pin stays
   at 0.307 V at ss_cold. A 2 ms supply ramp with en high starts the cell at every corner, and a 0.5 uA step
   on the pin settles without overshoot (scratch transients of kaht_bias alone).
+- Drawn, the row holds 22 units (dummy, M A B C T C B A M T M A B C T C B A M, the feed F, dummy), so the
+  master, e1, e8, idac and the threshold copy share one centroid at the tenth matched unit. The cell is
+  28,685 um^2 as one row. On the extracted cell (kaht_core.toml, 20 samples a corner) threshold_copy has a
+  sigma of 0.17 to 0.24% and its largest sample at ss_cold is -0.595% against the row's 0.6%.
+- Note that the row's bound is about 2.5 sigma of the copy's ratio, so a new draw of the fixed seeds (any
+  netlist change) can put one of 20 samples past it. A bound of 3 sigma needs a sigma under 0.2%, that is
+  about 1.7 times the gate area in both the master and the copy, which the cell's area budget does not hold.
