@@ -11,18 +11,23 @@ module kaht_model_tb;
   real        iref = 10.0e-6;
   real        iref_at[0:2];
   logic       en = 1'b0;
+  logic       por_n = 1'b0;
   logic       clk = 1'b0;
+  logic [1:0] th = 2'd2;
   logic [5:0] trim;
-  logic       cal, half, cmp_clk, cmp, done;
+  logic [1:0] tsd_th;
+  logic       cal, half, cmp_clk, cmp, done, trip, hot;
   real        outp, outn;
 
   kaht_ctrl ctrl (
-      .clk(clk), .en(en), .cmp(cmp), .trim(trim), .cal(cal), .half(half), .cmp_clk(cmp_clk), .done(done)
+      .clk(clk), .en(en), .por_n(por_n), .cmp(cmp), .trip(trip), .th(th), .trim(trim), .cal(cal), .half(half),
+      .cmp_clk(cmp_clk), .done(done), .hot(hot), .tsd_th(tsd_th)
   );
 
   kaht_model model (
       .vdd(vdd), .vss(vss), .iref(iref), .cal(cal), .half(half), .b5(trim[5]), .b4(trim[4]), .b3(trim[3]),
-      .b2(trim[2]), .b1(trim[1]), .b0(trim[0]), .cmp_clk(cmp_clk), .cmp(cmp), .outp(outp), .outn(outn)
+      .b2(trim[2]), .b1(trim[1]), .b0(trim[0]), .cmp_clk(cmp_clk), .en(en), .th1(tsd_th[1]), .th0(tsd_th[0]),
+      .hys(hot), .cmp(cmp), .trip(trip), .outp(outp), .outn(outn)
   );
 
   // 100 kHz
@@ -45,7 +50,8 @@ module kaht_model_tb;
     model.update();
 
     // ---- calibration at 27 C ------------------------------------------------------------------------------
-    #100000 en = 1'b1;
+    #50000 por_n = 1'b1;
+    #50000 en = 1'b1;
     for (int cycle = 0; cycle < DONE_CYCLES && !done; cycle++) @(posedge clk);
     if (!done) begin
       $display("error: the controller did not finish in %0d cycles", DONE_CYCLES);

@@ -1,17 +1,22 @@
 // ==============================================================================
 // kaht_ctrl.sv
-// Power-up offset search over the 6-bit trim
+// Offset search over the 6-bit trim, thermal-shutdown flag
 // ==============================================================================
 `timescale 1ns / 1ps
 module kaht_ctrl (
     input  logic       clk,
-    input  logic       en,       // low resets at once, released on the clock
+    input  logic       en,       // low resets the search at once, released on the clock
+    input  logic       por_n,    // chip's power-on reset: low clears hot and tsd_th at once
     input  logic       cmp,      // comparator: 1 when outp > outn
+    input  logic       trip,     // kaht_tsd, asynchronous: 1 when the die is above its threshold
+    input  logic [1:0] th,       // shutdown setting: 95, 105, 115, 125 C
     output logic [5:0] trim,     // trim code to the DAC (b5 .. b0)
     output logic       cal,      // 1: amplifier inputs shorted to one emitter
     output logic       half,     // 1: half-step cell on
     output logic       cmp_clk,  // comparator clock: high evaluates
-    output logic       done      // 1: calibration finished, inputs released and settled
+    output logic       done,     // 1: calibration finished, inputs released and settled
+    output logic       hot,      // 1: die above the setting; also kaht_tsd's hysteresis tap
+    output logic [1:0] tsd_th    // th registered, to kaht_tsd
 );
   localparam int unsigned WAIT_CYCLES = 16;
   localparam int unsigned SETTLE_CYCLES = 4;
@@ -93,6 +98,34 @@ module kaht_ctrl (
         S_DONE: count <= count;
         default: state <= S_WAIT;
       endcase
+    end
+  end
+
+  // ---- thermal shutdown -----------------------------------------------------------------------------------
+  logic [1:0] trip_sync;
+  logic [1:0] done_delay;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) done_delay <= 2'b00;
+    else done_delay <= {done_delay[0], done};
+  end
+
+  // en does not reset hot, because a later calibration shorts the amplifier's inputs, which read cold, and a die
+  // inside the hysteresis band must resume at the release level. hot follows trip_sync from the third edge
+  // after done rises, the first at which trip_sync[1] holds a sample taken after done.
+  // tsd_th is reset to the lowest setting, so that kaht_tsd never compares against an unknown tap, and a part
+  // whose setting is not loaded yet errs towards shutting down.
+  // por_n needs no release synchroniser, because at its release these registers load their reset values, a
+  // synchroniser's first stage, or th, which a release too close to the edge only loads one cycle later.
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      trip_sync <= 2'b00;
+      tsd_th    <= 2'b00;
+      hot       <= 1'b0;
+    end else begin
+      trip_sync <= {trip_sync[0], trip};
+      tsd_th    <= th;
+      if (done_delay[1]) hot <= trip_sync[1];
     end
   end
 endmodule

@@ -16,7 +16,12 @@ module kaht_model (
     input  logic b1,
     input  logic b0,
     input  logic cmp_clk,
+    input  logic en,
+    input  logic th1,
+    input  logic th0,
+    input  logic hys,
     output logic cmp,
+    output logic trip,
     output real  outp,
     output real  outn
 );
@@ -58,6 +63,11 @@ module kaht_model (
   real    vocm_shift_mv       = -0.5;       // output common mode less (vdd + vss) / 2
   real    tau_us              = 5.1;        // settling, R2 C2; 0 settles at once
   real    update_ns           = 1000.0;     // output update interval while settling
+
+  // thermal shutdown: outp - outn at which trip rises (hys low) and falls (hys high), for th = 0 .. 3
+  real    output_slope_mv     = 1.8242;     // sensor's mean output over absolute temperature (mV/K)
+  real    trip_mv[0:3];
+  real    release_mv[0:3];
 
   // ---- equations ------------------------------------------------------------------------------------------
   // Quadratic through the three fitted temperatures
@@ -133,6 +143,13 @@ module kaht_model (
     return vd;
   endfunction
 
+  // Typical thresholds: the mean output at 95, 105, 115 and 125 C, releases 10 K lower
+  initial
+    for (int setting = 0; setting < 4; setting++) begin
+      trip_mv[setting]    = output_slope_mv * (95.0 + 10.0 * setting + KELVIN);
+      release_mv[setting] = output_slope_mv * (85.0 + 10.0 * setting + KELVIN);
+    end
+
   // ---- output: first-order settling towards the target ----------------------------------------------------
   real  vd_start = 0.0;
   real  vd_final = 0.0;
@@ -170,4 +187,7 @@ module kaht_model (
     noise_v = noise_gain(temp_c) * noise_mv * 1.0e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
     cmp <= (vd_now() + cmp_offset_mv * 1.0e-3 + noise_v) > 0.0;
   end
+
+  // ---- thermal-shutdown comparator: continuous, on the stepped output -------------------------------------
+  assign trip = en && (outp - outn) * 1.0e3 > (hys ? release_mv[{th1, th0}] : trip_mv[{th1, th0}]);
 endmodule

@@ -17,12 +17,16 @@ module kaht_model_sweep_tb;
   logic       cal = 1'b1;
   logic       half = 1'b1;
   logic       cmp_clk = 1'b0;
-  logic       cmp;
+  logic       en = 1'b1;
+  logic [1:0] th = 2'd2;
+  logic       hys = 1'b0;
+  logic       cmp, trip;
   real        outp, outn;
 
   kaht_model model (
       .vdd(vdd), .vss(vss), .iref(iref), .cal(cal), .half(half), .b5(code[5]), .b4(code[4]), .b3(code[3]),
-      .b2(code[2]), .b1(code[1]), .b0(code[0]), .cmp_clk(cmp_clk), .cmp(cmp), .outp(outp), .outn(outn)
+      .b2(code[2]), .b1(code[1]), .b0(code[0]), .cmp_clk(cmp_clk), .en(en), .th1(th[1]), .th0(th[0]),
+      .hys(hys), .cmp(cmp), .trip(trip), .outp(outp), .outn(outn)
   );
 
   initial begin

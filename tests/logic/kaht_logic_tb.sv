@@ -20,28 +20,24 @@ module kaht_logic_tb;
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic en = 1'b0;
+  logic por_n = 1'b0;
+  logic [1:0] th = 2'd0;
   logic cmp;
   logic [5:0] trim;
-  logic cal, half, cmp_clk, done;
+  logic [1:0] tsd_th;
+  logic cal, half, cmp_clk, done, hot, trip;
   real outp, outn;
 
   int failures = 0;
   int checks = 0;
+  int hot_checks = 0;
+  int hot_failures = 0;
   int searches = 0;
   int cycles = 0;
   int strobes = 0;
   int done_cycle = -1;
 
-  kaht dut (
-      .vdd (vdd),
-      .vss (vss),
-      .iref(iref),
-      .clk (clk),
-      .en  (en),
-      .done(done),
-      .outp(outp),
-      .outn(outn)
-  );
+  kaht dut (.*);
 
   // the controller's side, read inside the sensor
   assign trim    = dut.trim;
@@ -49,6 +45,8 @@ module kaht_logic_tb;
   assign half    = dut.half;
   assign cmp_clk = dut.cmp_clk;
   assign cmp     = dut.cmp;
+  assign tsd_th  = dut.tsd_th;
+  assign trip    = dut.trip;
 
   // ---- clock and counters ---------------------------------------------------------------------------------
   // clock_on low holds clk at its present level, as a stopped oscillator would.
@@ -68,6 +66,12 @@ module kaht_logic_tb;
       failures++;
       $display("FAIL at %.1f us: %s", $realtime / 1.0e3, what);
     end
+  endtask
+
+  task automatic check_hot(input bit passed, input string what);
+    hot_checks++;
+    if (!passed) hot_failures++;
+    check(passed, what);
   endtask
 
   function automatic real magnitude(input real value);
@@ -200,6 +204,103 @@ module kaht_logic_tb;
     search({"search after ", label}, second_mv, 0.0);
   endtask
 
+  // ---- thermal shutdown -----------------------------------------------------------------------------------
+  function automatic real output_mv();
+    return (outp - outn) * 1.0e3;
+  endfunction
+
+  // The die's temperature changes with en high, and the outputs settle over the cycles that follow.
+  task automatic set_die(input real temp_c, input int cycles);
+    dut.model.temp_c = temp_c;
+    dut.model.update();
+    wait_cycles(cycles);
+  endtask
+
+  task automatic wait_done(input string label);
+    int waited = 0;
+    while (!done && waited < TIMEOUT_CYCLES) begin
+      @(negedge clk);
+      waited++;
+    end
+    check_hot(done, $sformatf("%s: no done within %0d cycles", label, TIMEOUT_CYCLES));
+  endtask
+
+  // The setting is 105 C. The die is taken above the trip, into the band and below the release, and a
+  // calibration inside the band, whose shorted inputs read cold, must leave hot set.
+  task automatic shutdown_sequence();
+    localparam int SETTING = 1;
+    localparam real HOT_C = 110.0, BAND_C = 100.0, COLD_C = 90.0;
+    localparam int SYNC_EDGES = 3, COOL_CYCLES = 10;
+
+    real trip_level = dut.model.trip_mv[SETTING];
+    real release_level = dut.model.release_mv[SETTING];
+    bit  held = 1'b1;
+    bit  read_cold = 1'b0;
+
+    th = 2'(SETTING);
+    dut.model.offset_mv = 0.0;
+    wait_cycles(2);
+    check_hot(tsd_th == 2'(SETTING) && !hot,
+              $sformatf("th %0d: tsd_th %0d, hot %b at 27 C", SETTING, tsd_th, hot));
+
+    // hot after the search's done
+    dut.model.temp_c = HOT_C;
+    start_search(0.0);
+    wait_done($sformatf("%.0f C", HOT_C));
+    check_hot(output_mv() > trip_level,
+              $sformatf("%.0f C: output %.3f mV not above the trip %.3f mV", HOT_C, output_mv(), trip_level));
+    wait_cycles(SYNC_EDGES - 1);
+    check_hot(!hot, $sformatf("%.0f C: hot before the third edge after done", HOT_C));
+    wait_cycles(1);
+    check_hot(hot, $sformatf("%.0f C: hot not set on the third edge after done", HOT_C));
+
+    // into the band: held at the release level
+    set_die(BAND_C, COOL_CYCLES);
+    check_hot(output_mv() > release_level && output_mv() < trip_level,
+              $sformatf("%.0f C: output %.3f mV outside the band %.3f to %.3f mV", BAND_C, output_mv(),
+                        release_level, trip_level));
+    check_hot(hot && trip, $sformatf("%.0f C: hot %b trip %b inside the band", BAND_C, hot, trip));
+
+    // a new calibration inside the band
+    fork
+      start_search(0.0);
+      begin
+        wait (!en);
+        while (!en || !done) begin
+          @(negedge clk);
+          if (!hot) held = 1'b0;
+          if (!trip) read_cold = 1'b1;
+        end
+      end
+    join
+    check_hot(read_cold, $sformatf("%.0f C: trip never low during the calibration", BAND_C));
+    check_hot(held, $sformatf("%.0f C: hot fell during the calibration", BAND_C));
+    wait_cycles(COOL_CYCLES);
+    check_hot(hot && trip, $sformatf("%.0f C: hot %b trip %b after the calibration, output %.3f mV", BAND_C, hot,
+                                     trip, output_mv()));
+
+    // below the release
+    set_die(COLD_C, COOL_CYCLES);
+    check_hot(output_mv() < release_level,
+              $sformatf("%.0f C: output %.3f mV not below the release %.3f mV", COLD_C, output_mv(),
+                        release_level));
+    check_hot(!hot, $sformatf("%.0f C: hot still set below the release", COLD_C));
+
+    // hot again, then the power-on reset
+    set_die(HOT_C, COOL_CYCLES);
+    check_hot(hot, $sformatf("%.0f C: hot not set again", HOT_C));
+    #(CLOCK_PERIOD / 8);
+    por_n = 1'b0;
+    #1;
+    check_hot(!hot && tsd_th == 2'd0, $sformatf("por_n low: hot %b tsd_th %0d", hot, tsd_th));
+    wait_cycles(2);
+    por_n = 1'b1;
+
+    en = 1'b0;
+    th = 2'd0;
+    set_die(27.0, 2);
+  endtask
+
   // ---- cases ----------------------------------------------------------------------------------------------
   initial begin
     real step;
@@ -209,6 +310,8 @@ module kaht_logic_tb;
     dut.model.cmp_offset_mv = 0.0;
 
     if (PLANNED_CYCLES > BUDGET_CYCLES) $fatal(1, "logic bench: the plan takes %0d cycles", PLANNED_CYCLES);
+    wait_cycles(2);
+    por_n = 1'b1;
 
     // straight DAC, exact half-step
     set_dac(0.36, 0.5);
@@ -262,9 +365,15 @@ module kaht_logic_tb;
              NOISE_SIGMAS * NOISE_MV);
     dut.model.noise_mv = 0.0;
 
+    // thermal shutdown, after every search at 27 C has left hot low
+    check_hot(!hot, "hot set at 27 C");
+    shutdown_sequence();
+
     en = 1'b0;
     $display("logic bench: %0d searches, %0d checks", searches, checks);
     if (checks == 0) $fatal(1, "logic bench: no check ran");
+    $display("hot_checks = %0d", hot_checks);
+    $display("hot_failures = %0d", hot_failures);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -14,6 +14,9 @@ module kaht_sweep_tb;
   real iref = 10.0e-6;
   logic clk = 1'b0;
   logic en = 1'b0;
+  logic por_n = 1'b0;
+  logic [1:0] th = 2'd0;
+  logic hot;
   logic cmp;
   logic [5:0] trim;
   logic cal, half, cmp_clk, done;
@@ -23,16 +26,7 @@ module kaht_sweep_tb;
   int strobes = 0;
   int draws = 0;
 
-  kaht dut (
-      .vdd (vdd),
-      .vss (vss),
-      .iref(iref),
-      .clk (clk),
-      .en  (en),
-      .done(done),
-      .outp(outp),
-      .outn(outn)
-  );
+  kaht dut (.*);
 
   // the controller's side, read inside the sensor
   assign trim    = dut.trim;
@@ -104,6 +98,9 @@ module kaht_sweep_tb;
     if (draws_file == 0) $fatal(1, "sweep bench: cannot read %s", draws_path);
     results_file = $fopen(results_path, "w");
     if (results_file == 0) $fatal(1, "sweep bench: cannot write %s", results_path);
+
+    repeat (RESET_CYCLES) @(negedge clk);
+    por_n = 1'b1;
 
     forever begin
       fields = $fscanf(draws_file, "%d %d %f %f %f %f %f %f", draw, seed, temp_c, offset_mv, cmp_offset_mv,

@@ -16,6 +16,9 @@ RTL = [ROOT / "rtl" / "kaht_ctrl.sv", ROOT / "rtl" / "kaht_model.sv", ROOT / "rt
 BENCH = ROOT / "tests" / "logic" / "kaht_logic_tb.sv"
 RESET = ROOT / "tests" / "logic" / "kaht_ctrl_reset_tb.sv"
 
+# The logic bench's thermal-shutdown sequence runs each of its checks once: fewer means one was skipped.
+HOT_CHECKS = 15
+
 
 def run(command, folder, log_name):
     """Runs one tool in folder, keeps its output in log_name and stops the script if the tool failed."""
@@ -58,11 +61,21 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     bench = [BENCH, *RTL]
-    failures = figure(icarus("kaht_logic_tb", bench, folder), "failures", "the logic bench in Icarus")
-    failures += figure(verilator("kaht_logic_tb", bench, folder), "failures", "the logic bench in Verilator")
+    failures = 0
+    hot_failures = 0
+    for simulator, log in (("Icarus", icarus("kaht_logic_tb", bench, folder)),
+                           ("Verilator", verilator("kaht_logic_tb", bench, folder))):
+        where = f"the logic bench in {simulator}"
+        hot_checks = figure(log, "hot_checks", where)
+        if hot_checks != HOT_CHECKS:
+            sys.exit(f"logic: {where} ran {hot_checks} thermal-shutdown checks, not {HOT_CHECKS}")
+        failures += figure(log, "failures", where)
+        hot_failures += figure(log, "hot_failures", where)
     reset = icarus("kaht_ctrl_reset_tb", [RESET, RTL[0]], folder)
     unknown = figure(reset, "unknown_outputs", "the reset test")
 
+    print(f"hot_checks = {HOT_CHECKS}")
+    print(f"hot_failures = {hot_failures}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
