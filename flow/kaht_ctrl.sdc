@@ -9,8 +9,8 @@ set clk_period 10000
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # ---- drive and load ----------------------------------------------------------------------------------------
-set inputs  [get_ports {en cmp}]
-set outputs [get_ports {trim[*] cal half cmp_clk done}]
+set inputs  [get_ports {en por_n cmp trip th[*]}]
+set outputs [get_ports {trim[*] cal half cmp_clk done hot tsd_th[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X $inputs
@@ -27,9 +27,14 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# en is asynchronous, and half a period only bounds its reset paths for recovery and removal
-set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports en]
-set_input_delay {*}$outside -min 0 [get_ports en]
+# en, por_n and trip are asynchronous, and half a period only bounds their reset paths for recovery and removal
+# and trip's first synchroniser stage
+set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports {en por_n trip}]
+set_input_delay {*}$outside -min 0 [get_ports {en por_n trip}]
+
+# th from the chip's registers on the same clock, with half a period for its route
+set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports {th[*]}]
+set_input_delay {*}$outside -min 0 [get_ports {th[*]}]
 
 # cmp within twice the comparator's 1 us decision for its buffers and line, and at once after cmp_clk rises
 set_input_delay {*}$outside -max 2000 [get_ports cmp]
@@ -43,6 +48,7 @@ set_output_delay {*}$outside -min 0 [get_ports {trim[*] cal half}]
 set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] [get_ports cmp_clk]
 set_output_delay {*}$outside -min 0 [get_ports cmp_clk]
 
-# done sampled by the chip's logic on the next edge, with half a period for its route and setup
-set_output_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports done]
-set_output_delay {*}$outside -min 0 [get_ports done]
+# done, hot and tsd_th with half a period for their route, since the chip's logic samples done and hot on the
+# next edge, and kaht_tsd's taps reach hot only through trip's synchroniser
+set_output_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports {done hot tsd_th[*]}]
+set_output_delay {*}$outside -min 0 [get_ports {done hot tsd_th[*]}]

@@ -506,3 +506,17 @@ and the planted fault.
 - Fix: bottom devices W 20, L 4; cascodes W 40, L 2 (lower Vdsat); the cascodes' gate diode W 4, L 4. The
   output resistance is then 16 MOhm at ss_cold and 49 to 77 MOhm at the other corners, and the sink's
   cascode keeps 0.15 V of drain voltage at ss_cold (bias bench, sink_cascode_v).
+
+## Thermal-shutdown flag in the controller
+
+- Seen (the first cut of rtl/kaht_model.sv): the model's trip and release levels were 10.2 (kT/q) ln 8, that
+  is 1.8277 mV/K of absolute temperature, against the sensor's mean output of 1.8242 mV/K. Every level sat
+  0.19% high, about 0.7 K at a 125 C trip.
+- Fix: the levels are the mean output's slope times the absolute temperature (trips 671.6, 689.8, 708.0 and
+  726.3 mV at 95 to 125 C, releases 10 K lower), with the slope as a model variable beside the two arrays that
+  benches/model.py will set from a fit.
+- Seen: the logic bench's new shutdown sequence passed in Icarus and hung in Verilator at the calibration inside
+  the hysteresis band (tests/logic/run.py, before the fix).
+- Cause: a fork whose one branch dropped en while the other waited for en's falling edge. Verilator ran the
+  dropping branch first, so the edge was gone before the wait began, and the watcher waited for ever.
+- Fix: the watcher waits on en's level (wait (!en)), which holds whichever branch runs first.
