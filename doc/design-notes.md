@@ -527,3 +527,17 @@ and the planted fault.
 - Note that the row's bound is about 2.5 sigma of the copy's ratio, so a new draw of the fixed seeds (any
   netlist change) can put one of 20 samples past it. A bound of 3 sigma needs a sigma under 0.2%, that is
   about 1.7 times the gate area in both the master and the copy, which the cell's area budget does not hold.
+
+## Thermal-shutdown flag in the controller
+
+- Seen (the first cut of rtl/kaht_model.sv): the model's trip and release levels were 10.2 (kT/q) ln 8, that
+  is 1.8277 mV/K of absolute temperature, against the sensor's mean output of 1.8242 mV/K. Every level sat
+  0.19% high, about 0.7 K at a 125 C trip.
+- Fix: the levels are the mean output's slope times the absolute temperature (trips 671.6, 689.8, 708.0 and
+  726.3 mV at 95 to 125 C, releases 10 K lower), with the slope as a model variable beside the two arrays that
+  benches/model.py will set from a fit.
+- Seen: the logic bench's new shutdown sequence passed in Icarus and hung in Verilator at the calibration inside
+  the hysteresis band (tests/logic/run.py, before the fix).
+- Cause: a fork whose one branch dropped en while the other waited for en's falling edge. Verilator ran the
+  dropping branch first, so the edge was gone before the wait began, and the watcher waited for ever.
+- Fix: the watcher waits on en's level (wait (!en)), which holds whichever branch runs first.
