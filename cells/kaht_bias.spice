@@ -5,12 +5,12 @@
 .subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith
 
 * ---- master diode ------------------------------------------------------------------------------------------
-* Four units of the sources' own size on vbs, so that every L = 15 copy is set by matched long devices at the
+* Four units of the sources' own size on vbs, so that every L = 20 copy is set by matched long devices at the
 * master's VSD. The units are interleaved with the sources in layout. The cascode has the sources' density.
-xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmmu4 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmmu4 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
 xmmc irefi vbpc vm0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 * diode tie: 3 kOhm that no current crosses, a filter on iref's noise with the units' gate capacitance
 xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
@@ -18,10 +18,10 @@ xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
 * its NMOS copy pulls vbp low, so the plain copies xmn and xmv turn on first and no branch waits on itself.
 
 * ---- feed to the L = 2 diode -------------------------------------------------------------------------------
-* One L = 15 unit, uncascoded, into an NMOS diode. Its VSD is about 1 V against the master's 0.3 V, so the
+* One L = 20 unit, uncascoded, into an NMOS diode. Its VSD is about 1 V against the master's 0.3 V, so the
 * L = 2 family runs 2% above a quarter of iref (2.55 uA at tt). The NMOS pair is long for matching, and its
 * copy stays saturated with its drain at vbp (0.33 V at ss_cold).
-xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
 xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
 xnfc vbpi nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
 
@@ -50,36 +50,38 @@ xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 p
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
-* Four units a source, for I(e1)/I(e8) within 0.75% at 3 sigma
-xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu1 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu2 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu3 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu4 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+* Four units a source, for I(e1)/I(e8) within 0.75% at 3 sigma. L = 20 is the top of the kit model's longest
+* bin; the area it adds is what the threshold copy's matching needs.
+xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmidu1 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmidu2 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmidu3 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmidu4 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
 
 * ---- threshold copy ----------------------------------------------------------------------------------------
-* Three units, 7.5 uA. Its ratio to iref has a sigma of 0.20 to 0.28% against the master's four units.
-xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+* Three units, 7.5 uA. Its ratio to iref has a sigma of 0.12 to 0.17% against the master's four units.
+xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
 
 * dummies at the row's ends
-xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
 
 * cascodes
 xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 xme8c e8 vbpc ve8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 xmidc idac vbpc vid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
-* threshold copy's cascode at the same density
-xmthc ith vbpc vth vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.6 pd=16.6
+* The threshold copy's cascode is as wide as the master's. At its lower drain voltage it needs the wider
+* channel to hold the copy at the master's VSD.
+xmthc ith vbpc vth vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 
 * ---- power-down ------------------------------------------------------------------------------------------
 * The cut sits on the pin's side of the tie, so with en low the chip's sink has no path to vbs's pull-up.

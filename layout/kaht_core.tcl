@@ -326,7 +326,7 @@ proc draw_kaht_rfb {} {
 
 namespace eval bias {
     variable row          {dummy m a b c t c b a m t m a b c t c b a m f dummy}
-    variable unit         {pfet_01v8 17.75 15 2}
+    variable unit         {pfet_01v8 23.65 20 2}
     variable gap          1.5     ;# cell to cell: PMOS n-wells 1.27 apart at least
     variable ring_inset   0.265   ;# the generator's guard ring centre line inside the cell's box
     variable column_space 0.29    ;# finger pitch less l
@@ -365,7 +365,7 @@ set bias::devices {
     {xme1c  pfet_01v8_lvt 8   0.5 2 e1    vbpc  ve1}
     {xme8c  pfet_01v8_lvt 8   0.5 2 e8    vbpc  ve8}
     {xmidc  pfet_01v8_lvt 8   0.5 2 idac  vbpc  vid}
-    {xmthc  pfet_01v8_lvt 6   0.5 2 ith   vbpc  vth}
+    {xmthc  pfet_01v8_lvt 8   0.5 2 ith   vbpc  vth}
     {xmic   pfet_01v8_lvt 4   0.5 1 vbpi  vbpc  vp0}
     {xmi    pfet_01v8     4   2   1 vp0   vbp   vdd}
     {xmv    pfet_01v8     4   2   1 vbnc  vbp   vdd}

@@ -527,3 +527,48 @@ and the planted fault.
 - Note that the row's bound is about 2.5 sigma of the copy's ratio, so a new draw of the fixed seeds (any
   netlist change) can put one of 20 samples past it. A bound of 3 sigma needs a sigma under 0.2%, that is
   about 1.7 times the gate area in both the master and the copy, which the cell's area budget does not hold.
+
+## Threshold copy as a 3-sigma statistic
+
+- Seen: threshold_copy became a statistic row (mean +/- 3 sigma of 20 samples within +/-0.6%). On the
+  schematic (kaht_core.toml's bias bench with `--schematic`, the four corners) it gave +0.887% at ss_cold:
+  mean +0.034%, sigma 0.284%. The figures at every corner are in the table below, as "base".
+- Cause: the source units' own VT mismatch. A gate step of 1 mV on one device at a time (nominal bias bench)
+  moves the ratio by 0.41%/mV for a copy unit and 0.31%/mV for a master unit at ss_cold, from the units' gm/I
+  of 12.3 /V (10.2 /V at tt). With the kit's 0.254 mV for one W 35.5, L 15 unit, that gives 0.31% a unit at
+  ss_cold and 0.26% at tt, and sqrt(1/4 + 1/3) of it for the ratio: 0.238% and 0.198%. The cascodes add
+  0.018% (xmmc) and 0.022% (xmthc) in quadrature, and every other device under 0.004%. Neither unit sits at
+  the edge of saturation (VSD 0.32 V against a Vdsat of 0.13 V at ss_cold, gds/I 0.056 /V), but the master
+  runs 14 mV above the copy, because its cascode's higher drain voltage lowers its VSG, and that holds the
+  nominal ratio at -0.08%. The e1/e8 figure that suggested 0.2% a unit was a low draw: 200 samples at tt give
+  0.188% for e1/e8 (0.27% a unit) and 0.187% for the threshold copy, with mean -0.024%. Seeds 1 to 20 are
+  the worst block of 20 among those 200 at tt.
+- Attempt 1: cascodes of twice the width (xmmc W 32, xmthc W 24). Their share falls to 0.011 and 0.013%, the
+  sigma does not move, and the row misses by as much as before.
+- Attempt 2: every unit on vbs W 47.3, L 20, the same W/L at the top of the kit model's longest bin, so all
+  copies stay matched to the master at 1.78 times the gate area. The predicted sigma falls to 0.180% at
+  ss_cold and 0.150% at tt. The row misses at ss_cold alone, by 0.05%. The pin stays at 0.306 V at ss_cold.
+- Attempt 3: attempt 2, and the threshold copy's cascode as wide as the master's (W 16). The copy then sits
+  at 0.317 V against the master's 0.320 V at ss_cold, and the nominal ratio is -0.017, +0.031, +0.060 and
+  +0.095% at ss_cold, tt, ss_hot and ff_hot. With seeds 1 to 20 the schematic still misses (+0.716% at
+  ss_cold), because this draw's mean lies 0.07 to 0.09% above the nominal at every corner. Over 200
+  schematic samples the row holds at every corner, and the extracted cell (`signoff run
+  signoff/kaht_core.toml`, 20 samples) meets it with 0.064% to spare at ss_cold.
+
+The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct, in %, from 20 samples
+(seeds 1 to 20) unless a count is given.
+
+| Design | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| base, schematic | +0.051 / 0.238 / (-0.662, +0.765) | +0.034 / 0.284 / (-0.819, +0.887) | +0.050 / 0.216 / (-0.597, +0.697) | +0.087 / 0.197 / (-0.505, +0.679) |
+| attempt 1, schematic | +0.044 / 0.236 / (-0.664, +0.751) | +0.028 / 0.283 / (-0.820, +0.876) | +0.038 / 0.213 / (-0.601, +0.676) | +0.067 / 0.195 / (-0.518, +0.652) |
+| attempt 2, schematic | +0.027 / 0.180 / (-0.512, +0.567) | +0.005 / 0.215 / (-0.639, +0.650) | +0.028 / 0.164 / (-0.464, +0.521) | +0.067 / 0.150 / (-0.382, +0.516) |
+| attempt 3, schematic | +0.106 / 0.180 / (-0.433, +0.646) | +0.071 / 0.215 / (-0.573, +0.716) | +0.129 / 0.164 / (-0.364, +0.621) | +0.158 / 0.150 / (-0.292, +0.607) |
+| attempt 3, schematic, 200 samples | +0.050 / 0.141 / (-0.374, +0.473) | +0.004 / 0.169 / (-0.502, +0.510) | +0.078 / 0.129 / (-0.308, +0.464) | +0.111 / 0.118 / (-0.243, +0.466) |
+| attempt 3, extracted | +0.017 / 0.141 / (-0.407, +0.440) | -0.035 / 0.167 / (-0.536, +0.466) | +0.048 / 0.130 / (-0.341, +0.437) | +0.082 / 0.120 / (-0.277, +0.442) |
+
+- Fix: attempt 3 is drawn. The row keeps its 22 units, each 1.78 times the gate area, and kaht_bias grows
+  from 28,685 to 42,393 um^2. On the extracted cell emitter_ratio's samples lie within -0.284 to +0.381%
+  and the pin is at 0.306 V at ss_cold.
+- Note that the schematic's own draw still misses the row. A configuration that simulates kaht_bias from
+  its schematic will report threshold_copy as missed although the design meets it in a larger sample.
