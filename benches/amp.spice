@@ -10,6 +10,7 @@ Kaht amp: kaht_amp at the operating point, in its feedback network
 .include ../cells/kaht_rfb.spice
 .include ../cells/kaht_amp_core.spice
 .include ../cells/kaht_amp_fb.spice
+.include ../cells/kaht_vocm.spice
 .include ../cells/kaht_amp.spice
 .include ../cells/kaht_cmp.spice
 .include iref.spice
@@ -26,7 +27,7 @@ vacn en en1 dc 0 ac -0.5
 * ---- dut ---------------------------------------------------------------------------------------------------
 * supply read by a 0 V source
 vidd vdd vdda 0
-xdut vdda 0 vip vin outp outn fp fn vbp vbpc vbn vbnc kaht_amp
+xdut vdda 0 vip vin outp outn fp fn vbp vbpc vbn vbnc vocm kaht_amp
 
 * ---- control -----------------------------------------------------------------------------------------------
 .control

@@ -10,7 +10,9 @@
 * ---- bias and emitters -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 xpnp e1 e8 0 kaht_pnp
 * the DAC's input level
 ridac idac 0 50k

@@ -18,7 +18,9 @@ xref vdd 0 iref kaht_iref_src
 
 * ---- dut ---------------------------------------------------------------------------------------------------
 * The emitters into the pair, so each source sees its own VBE; idac at the DAC's input level.
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 ve1 e1 pe1 0
 ve8 e8 pe8 0
 xpnp pe1 pe8 0 kaht_pnp

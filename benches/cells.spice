@@ -8,7 +8,9 @@
 .include ../cells/kaht_rfb.spice
 .include ../cells/kaht_amp_core.spice
 .include ../cells/kaht_amp_fb.spice
+.include ../cells/kaht_vocm.spice
 .include ../cells/kaht_dac.spice
 .include ../cells/kaht_cmp.spice
+.include ../cells/kaht_tsd.spice
 .include ../cells/kaht_amp.spice
 .include ../cells/kaht_analog.spice

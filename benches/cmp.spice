@@ -19,7 +19,9 @@ vidd vdd vdd_cmp 0
 * The chip's iref (benches/iref.spice: 1.2 V over res_high_po, 10 MOhm source) into kaht_bias, whose emitter
 * outputs feed the PNP pair and whose idac feeds 60 kOhm (about the DAC's input level).
 xref vdd 0 iref kaht_iref_src
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 xpnp e1 e8 0 kaht_pnp
 xridac idac 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
 

@@ -15,7 +15,9 @@ vddd vdd vddac 0
 
 * ---- the chip's reference current and the bias block -----------------------------------------------------
 xref vdd 0 iref kaht_iref_src
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 xpnp e1 e8 0 kaht_pnp
 
 * ---- the DAC, into the folding-node stand-ins ---------------------------------------------------------------

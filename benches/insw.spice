@@ -20,7 +20,9 @@ xbcal calsrc 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
 * ---- dut ---------------------------------------------------------------------------------------------------
 * bias, PNPs, switches; each switched node carries a 100 nA test current to ground, about what R1
 * takes, read by a 0 V source
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 xpnp e1 e8 0 kaht_pnp
 xsw vdd 0 cal e1 e8 sp sn kaht_insw
 isp sp isp0 100n

@@ -21,20 +21,23 @@ vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 
 * ---- bias and emitters -------------------------------------------------------------------------------------
-xbias vdd 0 en iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 en iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
 xpnp e1 e8 0 kaht_pnp
 
 * ---- chain, broken between core and output network ---------------------------------------------------------
 xinsw vdd 0 cal_i e1 e8 sp sn kaht_insw
 xrfb sp sn vip vin outp outn 0 kaht_rfb
-xcore vdd 0 vip vin oap oan fp fn vbp vbpc scm kaht_amp_core
+xvocm vdd 0 vocm kaht_vocm
+xcore vdd 0 vip vin oap oan fp fn vbp vbpc scm vocm kaht_amp_core
 xpr oap oan outp outn kaht_tian
 xfb vip vin outp outn scm 0 kaht_amp_fb
 xdac vdd 0 idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
 xcmp vdd 0 outp outn cmp_clk_i q vbn vbnc kaht_cmp
+xtsd vdd 0 en outp outn vocm ith th1_i th0_i hys_i trip_a vbp vbpc vbn vbnc kaht_tsd
 
 * ---- controller's side, as in kaht_chain -------------------------------------------------------------------
-xio vdd 0 cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp cal_i half_i b5_i b4_i b3_i b2_i b1_i b0_i cmp_clk_i q kaht_io
+xio vdd 0 cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip cal_i half_i b5_i b4_i b3_i b2_i b1_i b0_i
++ cmp_clk_i q th1_i th0_i hys_i trip_a kaht_io
 
 * ---- loads -------------------------------------------------------------------------------------------------
 .include adc_load.spice

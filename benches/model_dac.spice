@@ -12,7 +12,9 @@ Kaht model_dac: the trim DAC's current at every code and its half step
 * ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
-xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1 e8 vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 xpnp e1 e8 0 kaht_pnp
 * ---- pins --------------------------------------------------------------------------------------------------
 * vcode sweeps 0..63 and vhalf is 0 or 1, decoded to 0/vdd, each through 500 Ohm and a kit buffer

@@ -17,7 +17,9 @@ viref iref irefs 0
 * Each emitter current is read by a 0 V source. vtest steps through 0, 1 and 2. At 0 the test currents are
 * off, at 1 they push 100 nA into both emitters (re), and at 2 they draw 100 nA out of both switched nodes
 * (Ron).
-xbias vdd 0 vdd iref e1b e8b vbp vbpc vbn vbnc idac kaht_bias
+xbias vdd 0 vdd iref e1b e8b vbp vbpc vbn vbnc idac ith kaht_bias
+* the threshold copy into its string's level in kaht_tsd
+vith ith 0 {vdd/2}
 ve1 e1b e1 0
 ve8 e8b e8 0
 xpnp e1 e8 0 kaht_pnp

@@ -15,7 +15,7 @@ Kaht noise: input-referred noise in calibration, an estimate from .noise
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 * ---- dut ---------------------------------------------------------------------------------------------------
-xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 .include adc_load.spice
 * .noise needs an input source with an AC value; this one drives nothing (its resistor is shorted by it)
 vnref nref 0 dc 0 ac 1

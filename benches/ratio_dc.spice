@@ -12,7 +12,7 @@ Kaht ratio_dc: output at -40, 27 and 125 C with the trim code held
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 * ---- dut ---------------------------------------------------------------------------------------------------
-xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 .include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)
 .nodeset v(xdut.xchain.xcmp.sq)=0 v(xdut.xchain.xcmp.sqb)={vdd}

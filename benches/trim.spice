@@ -14,7 +14,7 @@ Kaht trim: trim reach, step and offset before trim
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
 * ---- dut ---------------------------------------------------------------------------------------------------
-xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
 * the comparator's latch from a defined state (its DC operating point has none)

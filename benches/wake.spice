@@ -28,6 +28,9 @@ rb2 b2 0 500
 rb1 b1 0 500
 rb0 b0 0 500
 rclk cmp_clk 0 500
+rth1 th1 0 500
+rth0 th0 0 500
+rhot hot 0 500
 * en with a 1 ns edge through a 1 kOhm source impedance
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren ens en 1k
@@ -35,7 +38,7 @@ cen en 0 5f
 vmid mid 0 {vdd/2}
 btk tk 0 v = temper
 * ---- dut ---------------------------------------------------------------------------------------------------
-xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp outp outn kaht_analog
+xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 * loads: the ADC and the output balun (benches/adc_load.spice)
 .include adc_load.spice
 * ---- save --------------------------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ Kaht whole: power-up, calibration and release with the controller in d_cosim
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 * ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(cmp) i(vdd) v(tk) v(mid) v(en)
++ v(hot) v(trip)
 * ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -73,10 +74,13 @@ meas tran vb2 find v(b2) at = 640u
 meas tran vb1 find v(b1) at = 640u
 meas tran vb0 find v(b0) at = 640u
 meas tran vdone find v(done) at = 640u
+meas tran vhot find v(hot) at = 640u
 meas tran vh find v(mid) at = 640u
 let code = 32 * (vb5 gt vh) + 16 * (vb4 gt vh) + 8 * (vb3 gt vh) + 4 * (vb2 gt vh) + 2 * (vb1 gt vh) + (vb0 gt vh)
 let done = vdone gt vh
+* the controller's hot flag with th = 115 C (whole_rig.spice): 1 at 125 C, 0 at 27 and -40 C
+let hot = vhot gt vh
 let search_us = (t_done - t_en) * 1e6
-print err_pct offset_mv code idd_ua done vocm_mv search_us
+print err_pct offset_mv code idd_ua done vocm_mv search_us hot
 .endc
 .end

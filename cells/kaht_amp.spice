@@ -2,10 +2,11 @@
 * kaht_amp.spice
 * Amplifier core and its output passives joined
 * ==============================================================================
-* Include this file after the two leaves' files and keep it out of the cell list, because signoff must
+* Include this file after the three leaves' files and keep it out of the cell list, because signoff must
 * simulate the leaves' own netlists.
-.subckt kaht_amp vdd vss vip vin outp outn fp fn vbp vbpc vbn vbnc
+.subckt kaht_amp vdd vss vip vin outp outn fp fn vbp vbpc vbn vbnc vocm
 * vbn and vbnc unused
-xcore vdd vss vip vin outp outn fp fn vbp vbpc scm kaht_amp_core
+xvocm vdd vss vocm kaht_vocm
+xcore vdd vss vip vin outp outn fp fn vbp vbpc scm vocm kaht_amp_core
 xfb vip vin outp outn scm vss kaht_amp_fb
 .ends kaht_amp

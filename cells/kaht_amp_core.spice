@@ -2,7 +2,7 @@
 * kaht_amp_core.spice
 * Folded-cascode amplifier core, every transistor
 * ==============================================================================
-.subckt kaht_amp_core vdd vss vip vin outp outn fp fn vbp vbpc scm
+.subckt kaht_amp_core vdd vss vip vin outp outn fp fn vbp vbpc scm vocm
 
 * ---- tail --------------------------------------------------------------------------------------------------
 * 50 uA, five vbp units in 8 um fingers, 60 mV over Vdsat at ss_cold
@@ -40,22 +40,6 @@ xmpn xn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=
 * lvt cascodes, L=2 for gain, W/L = 48 for the sources' 0.3 V
 xmqp outp vbpc xp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 as=18.56 ad=13.92 ps=130.3 pd=97.74
 xmqn outn vbpc xn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 as=18.56 ad=13.92 ps=130.3 pd=97.74
-
-* ---- vocm divider ------------------------------------------------------------------------------------------
-* vdd/2 from two 4.9 MOhm strings, 0.18 uA
-xrv0 vdd rv1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv1 rv1 rv2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv2 rv2 rv3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv3 rv3 rv4 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv4 rv4 vocm vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv5 vocm rv6 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv6 rv6 rv7 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv7 rv7 rv8 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv8 rv8 rv9 vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrv9 rv9 vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
-* 0.2 pF to each rail
-xcvh vdd vocm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvl vocm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- CMFB error amplifier ----------------------------------------------------------------------------------
 * 3 uA tail, one 4 um finger of vbp

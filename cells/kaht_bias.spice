@@ -2,16 +2,32 @@
 * kaht_bias.spice
 * Cascode bias mirror from the chip's reference current
 * ==============================================================================
-.subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac
+.subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith
 
-* ---- input diode ------------------------------------------------------------------------------------------
-* Low-voltage-cascode diode on vbp itself: every PMOS copy is one mirror from iref at the same VSD.
-xmi vp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
-xmic irefi vbpc vp0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+* ---- master diode ------------------------------------------------------------------------------------------
+* Four units of the sources' own size on vbs, so that every L = 15 copy is set by matched long devices at the
+* master's VSD. The units are interleaved with the sources in layout.
+xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmmu4 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmmc irefi vbpc vm0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 * diode tie: 3 kOhm that no current crosses, a filter on iref's noise above 250 MHz
-xrtie irefi vbp vss sky130_fd_pr__res_high_po w=0.35 l=2
-* No start-up circuit: with vbpc high at power-up, the chip's sink pulls vbp low and the plain copies xmn and
-* xmv turn on first, so no branch waits on itself.
+xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
+* No start-up circuit: with vbpc high at power-up, the chip's sink pulls vbs low, the feed unit turns on and
+* its NMOS copy pulls vbp low, so the plain copies xmn and xmv turn on first and no branch waits on itself.
+
+* ---- feed to the L = 2 diode -------------------------------------------------------------------------------
+* One L = 15 unit, uncascoded, into an NMOS diode. Its VSD is about 1 V against the master's 0.3 V.
+xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
+xnfc vbpi nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
+
+* ---- L = 2 diode -------------------------------------------------------------------------------------------
+* 2.5 uA at the density of the L = 2 family (amplifier, DAC, comparator and the branches below)
+xmi vp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.6 pd=8.6
+xmic vbpi vbpc vp0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6
+xrtiep vbpi vbp vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * ---- vbnc --------------------------------------------------------------------------------------------------
 * 2.5 uA into a diode of the cascode's density on Rnc (100 kOhm, I x R = 0.25 V)
@@ -20,7 +36,7 @@ xncd vbnc vbnc rnc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6
 xrnc rnc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * ---- vbn ---------------------------------------------------------------------------------------------------
-* 5 uA into a low-voltage-cascode diode, half the unit
+* 5 uA into a low-voltage-cascode diode
 xmn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xnbc vbn vbnc nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
 xnb nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6
@@ -32,21 +48,25 @@ xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 p
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
-* Four units a source, 15 times the first cut's area, for I(e1)/I(e8) within 0.75% at 3 sigma.
-* The units are interleaved in layout (A B C C B A A B C C B A). W/L is 9.5, since at L = 15 the diode's
-* W/L of 8 carries 9% less. I(e1)/I(e8) sigma 0.14-0.20% over the corners, extracted (bias bench, 20 samples).
-xme1u1 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u2 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u3 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme1u4 ve1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u1 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u2 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u3 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xme8u4 ve8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu1 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu2 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu3 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
-xmidu4 vid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+* Four units a source, for I(e1)/I(e8) within 0.75% at 3 sigma
+xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu1 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu2 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu3 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmidu4 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+
+* ---- threshold copy ----------------------------------------------------------------------------------------
+* Three units, 7.5 uA
+xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
+xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
 
 * dummies at the row's ends
 xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 ps=36.9 pd=36.9
@@ -56,17 +76,20 @@ xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=4.68 ad=4.68 
 xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 xme8c e8 vbpc ve8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 xmidc idac vbpc vid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
+xmthc ith vbpc vth vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.6 pd=16.6
 
 * ---- power-down ------------------------------------------------------------------------------------------
-* The cut sits on the pin's side of the tie, so with en low the chip's sink has no path to vbp's pull-up.
+* The cut sits on the pin's side of the tie, so with en low the chip's sink has no path to vbs's pull-up.
 * The NMOS passes the pin at 0.3 V (ss_cold) with its gate at vdd.
 xmen iref en irefi vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
 xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.6 pd=1.6
 
 * off rails: PMOS gates to vdd, NMOS gates to vss
+xmobs vbs en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmobf nfd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xmobnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 .ends kaht_bias

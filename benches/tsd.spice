@@ -1,0 +1,158 @@
+Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
+* ==============================================================================
+* tsd.spice
+* Thermal-shutdown trip and release against the sensor's slope
+* ==============================================================================
+* ---- include -----------------------------------------------------------------------------------------------
+.include cells.spice
+.include iref.spice
+.include balun.spice
+.include pins.spice
+* ---- options -----------------------------------------------------------------------------------------------
+.option method=gear reltol=1e-4
+* ---- parameters --------------------------------------------------------------------------------------------
+* The ramp's ends dlo and dhi (75 and 135 C on the sensor's slope) and the common mode vcm are set in the
+* control block. Each setting th = 0 to 3 has one segment of tseg: up in tramp, down in tramp, a pause at dlo.
+.param dlo=0.6 dhi=0.75 vcm=0.9 tsden=1 tramp=6m tseg=12.5m
+.csparam tseg={tseg} tend={4 * tseg} vh={vdd / 2}
+* ---- force -------------------------------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+xref vdd 0 iref kaht_iref_src
+* the die temperature in C as a node
+btk tk 0 v = temper
+
+* ---- sensor ------------------------------------------------------------------------------------------------
+* kaht_analog at its trim code, its own kaht_tsd at th = 0 (pins.spice)
+xsen vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
+.include adc_load.spice
+* the comparator's latch from a defined state (its DC operating point has none)
+.nodeset v(xsen.xchain.xcmp.sq)=0 v(xsen.xchain.xcmp.sqb)={vdd}
+
+* ---- comparator under test ---------------------------------------------------------------------------------
+* its own reference, bias and vocm divider; its supply and ith each read by a 0 V source
+xtref vdd 0 tiref kaht_iref_src
+xtbias vdd 0 ten tiref te1 te8 tvbp tvbpc tvbn tvbnc tidac tithb kaht_bias
+xtpnp te1 te8 0 kaht_pnp
+rtidac tidac 0 50k
+xtvocm vdd 0 tvocm kaht_vocm
+vten ten 0 {vdd * tsden}
+vddt vdd tvdd 0
+vith tithb tith 0
+xtsd tvdd 0 ten tp tn tvocm tith tth1 tth0 thys ttrip tvbp tvbpc tvbn tvbnc kaht_tsd
+* hys follows trip through a kit buffer
+xbhys ttrip 0 0 vdd vdd thys sky130_fd_sc_hd__buf_1
+* the setting steps at each segment's start: th0 every segment, th1 every second one
+vtth0 tth0 0 pulse(0 {vdd} {tseg} 1u 1u {tseg - 1u} {2 * tseg})
+vtth1 tth1 0 pulse(0 {vdd} {2 * tseg} 1u 1u {2 * tseg - 1u} {4 * tseg})
+* outputs through the balun: the sensor's measured common mode and a triangle in d, repeated each segment
+vdd_d d 0 pwl(0 {dlo} {tramp} {dhi} {2 * tramp} {dlo} {tseg} {dlo}) r=0
+vcm c 0 {vcm}
+xtbal d c tp tn kaht_balun
+rd d 0 1e10
+rc c 0 1e10
+
+* ---- save --------------------------------------------------------------------------------------------------
+.save v(outp) v(outn) v(tk) v(d) v(ttrip) i(vddt) i(vith)
+* ---- control -----------------------------------------------------------------------------------------------
+.control
+set num_threads=1
+
+* ---- trim code ---------------------------------------------------------------------------------------------
+* the controller's search: inputs shorted, half-step cell on, each bit from b5 down kept while outp > outn
+alterparam calon=1
+alterparam halfon=1
+set found = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $found + $weight
+  alterparam code = $&trial
+  reset
+  op
+  let trial = $found + $weight
+  if v(outp) > v(outn)
+    set found = "$&trial"
+  end
+end
+
+* ---- sensor output -----------------------------------------------------------------------------------------
+alterparam calon=0
+alterparam halfon=0
+alterparam code = $found
+reset
+op
+let code = $found
+let t_k = v(tk) + 273.15
+let v_out = v(outp) - v(outn)
+let slope_mv_k = 1000 * v_out / t_k
+let v_cm = (v(outp) + v(outn)) / 2
+let vcm_mv = 1000 * v_cm
+let v_lo = v_out * (75 + 273.15) / t_k
+let v_hi = v_out * (135 + 273.15) / t_k
+echo "code = $&code"
+echo "slope_mv_k = $&slope_mv_k"
+echo "vcm_mv = $&vcm_mv"
+set slope = "$&slope_mv_k"
+
+* ---- ramps -------------------------------------------------------------------------------------------------
+* the comparator under test at the sensor's output common mode, d from 75 to 135 C and back, th = 0 to 3
+alterparam vcm = $&v_cm
+alterparam dlo = $&v_lo
+alterparam dhi = $&v_hi
+reset
+tran 5u $&tend 0 20u
+
+* ---- trip and release --------------------------------------------------------------------------------------
+* each segment's crossings searched inside it, so that a setting that never trips cannot borrow another's
+let trip_err_k = 0
+let hyst_min_k = 1e3
+let hyst_max_k = -1e3
+let idd_ua = 0
+foreach n 0 1 2 3
+  let t0 = $n * tseg
+  let t1 = ($n + 1) * tseg
+  meas tran t_up when v(ttrip) = $&vh rise = 1 from = $&t0 to = $&t1
+  meas tran t_dn when v(ttrip) = $&vh fall = 1 from = $&t0 to = $&t1
+  meas tran d_up find v(d) at = $&t_up
+  meas tran d_dn find v(d) at = $&t_dn
+  * supply and ith, 20 us before the trip: balanced within 0.01 K
+  let t_bal = t_up - 20u
+  meas tran i_bal find i(vddt) at = $&t_bal
+  meas tran ith_bal find i(vith) at = $&t_bal
+  let trip_mv = 1000 * d_up
+  let release_mv = 1000 * d_dn
+  let trip_c = trip_mv / $slope - 273.15
+  let release_c = release_mv / $slope - 273.15
+  let err_k = trip_c - (95 + 10 * $n)
+  let hyst_k = trip_c - release_c
+  echo "trip_mv_$n = $&trip_mv"
+  echo "release_mv_$n = $&release_mv"
+  echo "trip_c_$n = $&trip_c"
+  echo "release_c_$n = $&release_c"
+  if abs(err_k) > abs(trip_err_k)
+    let trip_err_k = err_k
+  end
+  if hyst_k < hyst_min_k
+    let hyst_min_k = hyst_k
+  end
+  if hyst_k > hyst_max_k
+    let hyst_max_k = hyst_k
+  end
+  if 1e6 * (i_bal + ith_bal) > idd_ua
+    let idd_ua = 1e6 * (i_bal + ith_bal)
+  end
+end
+echo "trip_err_k = $&trip_err_k"
+echo "hyst_min_k = $&hyst_min_k"
+echo "hyst_max_k = $&hyst_max_k"
+echo "idd_ua = $&idd_ua"
+
+* ---- standby -----------------------------------------------------------------------------------------------
+* en low: supply and ith after 100 us
+alterparam tsden = 0
+reset
+tran 1u 200u
+meas tran i_off avg i(vddt) from = 100u to = 200u
+meas tran ith_off avg i(vith) from = 100u to = 200u
+let idd_off_ua = 1e6 * (i_off + ith_off)
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+.end
