@@ -13,6 +13,8 @@ Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
 * ---- parameters --------------------------------------------------------------------------------------------
 * The ramp's ends dlo and dhi (75 and 135 C on the sensor's slope) and the common mode vcm are set in the
 * control block. Each setting th = 0 to 3 has one segment of tseg: up in tramp, down in tramp, a pause at dlo.
+* The ramp runs at 10 K/ms. At twice that rate the trip rose by 0.05 K and the release fell by 0.07 K (tt), so
+* the comparator's delay adds under 0.05 K here.
 .param dlo=0.6 dhi=0.75 vcm=0.9 tsden=1 tramp=6m tseg=12.5m
 .csparam tseg={tseg} tend={4 * tseg} vh={vdd / 2}
 * ---- force -------------------------------------------------------------------------------------------------
@@ -29,8 +31,14 @@ xsen vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp 
 .nodeset v(xsen.xchain.xcmp.sq)=0 v(xsen.xchain.xcmp.sqb)={vdd}
 
 * ---- comparator under test ---------------------------------------------------------------------------------
-* its own reference, bias and vocm divider; its supply and ith each read by a 0 V source
-xtref vdd 0 tiref kaht_iref_src
+* Its reference is the bandgap over the reference resistor of iref.spice, sunk without the chip's mirror: that
+* mirror's mismatch (about 0.8% of iref, 1 sigma) is the chip's, and moves the threshold one to one with iref.
+* The sink gives way below 0.1 V, so that the pin has somewhere to go with en low.
+btbg tbg 0 v = {min(1.2, max(0, vdd - 0.3))}
+xtrref tbg trr 0 sky130_fd_pr__res_high_po w=1 l=368
+vtsense trr 0 0
+btsink tiref 0 i = i(vtsense) * min(1, max(0, v(tiref) / 0.1))
+* its own bias and vocm divider; its supply and ith each read by a 0 V source
 xtbias vdd 0 ten tiref te1 te8 tvbp tvbpc tvbn tvbnc tidac tithb kaht_bias
 xtpnp te1 te8 0 kaht_pnp
 rtidac tidac 0 50k
