@@ -53,7 +53,7 @@ xbhys ttrip 0 0 vdd vdd thys sky130_fd_sc_hd__buf_1
 vtth0 tth0 0 pulse(0 {vdd} {tseg} 1u 1u {tseg - 1u} {2 * tseg})
 vtth1 tth1 0 pulse(0 {vdd} {2 * tseg} 1u 1u {2 * tseg - 1u} {4 * tseg})
 * outputs through the balun: the sensor's measured common mode and a triangle in d, repeated each segment
-vdd_d d 0 pwl(0 {dlo} {tramp} {dhi} {2 * tramp} {dlo} {tseg} {dlo}) r=0
+vramp d 0 pwl(0 {dlo} {tramp} {dhi} {2 * tramp} {dlo} {tseg} {dlo}) r=0
 vcm c 0 {vcm}
 xtbal d c tp tn kaht_balun
 rd d 0 1e10
@@ -121,7 +121,7 @@ foreach n 0 1 2 3
   meas tran t_dn when v(ttrip) = $&vh fall = 1 from = $&t0 to = $&t1
   meas tran d_up find v(d) at = $&t_up
   meas tran d_dn find v(d) at = $&t_dn
-  * supply and ith, 20 us before the trip: balanced within 0.01 K
+  * supply and ith 20 us (0.2 K) before the trip, with the comparator near balance
   let t_bal = t_up - 20u
   meas tran i_bal find i(vddt) at = $&t_bal
   meas tran ith_bal find i(vith) at = $&t_bal

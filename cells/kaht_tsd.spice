@@ -6,7 +6,8 @@
 
 * ---- threshold string ----------------------------------------------------------------------------------------
 * ith (7.5 uA) from the top tap down to n4, so that r_p - r_n = ith x R of the section between the taps chosen.
-* The taps are 95 to 125 C in 10 K steps, and 85 C for the 95 C setting's release. Two strips in parallel, 1 um
+* The taps are 95 to 125 C in 10 K steps, and 85 C for the 95 C setting's release, at 1.8152 mV/K x T_K: the
+* sensor's slope at tt, where the tsd bench then trips within 0.1 K of the setting. Two strips in parallel, 1 um
 * wide as the reference resistor is, because the kit's poly CD corner moves R by about 1/W. 1,160 um^2 in all.
 xrp43a ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.27
 xrp43b ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.27
@@ -31,13 +32,13 @@ xrn34b n3 n4 vss sky130_fd_pr__res_high_po w=1 l=6.27
 
 * ---- midpoint loop -------------------------------------------------------------------------------------------
 * The sink at the string's foot carries ith itself, and its gate holds mid at vocm. vocm reaches a gate only.
-* 0.6 uA tail, one 1 um finger of vbp
-xmet ets vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* pair 32 um^2 a side: its offset moves the string's centre, which reaches the trip at about 0.06 mV per mV
-xmea ed mid ets ets sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmeb eo vocm ets ets sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmed ed ed vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmeo eo ed vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* NMOS pair, 32 um^2 a side: its offset moves the string's centre against the outputs' common mode, which
+* reaches the trip through the two pairs' unequal gm (0.3 mV per mV was seen with an lvt PMOS pair here)
+xmet ets vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmea ed mid ets vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmeb eo vocm ets vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmed ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmeo eo ed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * sink, W/L = 4 for 0.25 V of VDS at the foot (n4 sits near vdd/2 - 0.36 V)
 xmsk n4 eo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Miller capacitor across the sink: the foot is a second high-impedance node, and this splits the two poles.
@@ -90,8 +91,8 @@ xmna fa outp nts vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=2.9 ad=2.9 ps=22.9
 xmnb fb rp nts vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=2.9 ad=2.9 ps=22.9 pd=22.9
 
 * ---- PMOS pair: outn against r_n -----------------------------------------------------------------------------
-* 1.25 uA tail, half the vbp unit
-xmpt pts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1.9 uA tail, three quarters of the vbp unit, so that its gm meets the NMOS pair's at the trip
+xmpt pts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * lvt for the source's headroom with the gates at 0.45 V; 180 um^2 a side for 0.8 mV, as the lvt PMOS
 * mismatches about three times as much as the NMOS
 xmpa gb outn pts pts sky130_fd_pr__pfet_01v8_lvt w=60 l=3 nf=10 as=8.7 ad=8.7 ps=67.8 pd=67.8
@@ -128,8 +129,9 @@ xm3l x3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 p
 * trip is 1 when hot, forced to 0 with en low
 xand x3 en vss vss vdd vdd trip sky130_fd_sc_hd__and2_1
 * With en low the bias lines go to their off rails. ob is held low and x2 high, so that no stage is left
-* half on with a floating gate; x3 and the sink's gate are held low.
-xmoe eo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* half on with a floating gate; x3 is held low. The loop's mirror is held high and its output left alone,
+* since mid and vocm keep its pair on: holding both ends would draw current through the pair.
+xmoed ed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmob ob enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmo2 x2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmo3 x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
