@@ -17,6 +17,7 @@ BOLTZMANN_Q = 8.617333262e-5  # k/q, V/K
 KELVIN = 273.15
 RIG_CURRENT = 10e-6  # the loop deck's emitter resistance is kT/(q 10 uA)
 CODES = 64
+SETTINGS = 4
 
 
 def thermal_voltage(temperature):
@@ -124,6 +125,15 @@ def fit_noise(log, fit):
     fit["noise_mv"] = scalar(log, "noise_in_uv_est", "noise") / 1000
 
 
+def fit_tsd(log, fit):
+    """The comparator's trip and release for each setting, in mV differential, from the tsd bench's slow ramps."""
+    for setting in range(SETTINGS):
+        for name in ("trip", "release"):
+            fit[f"tsd_{name}_{setting}_mv"] = scalar(log, f"{name}_mv_{setting}", "tsd")
+        if fit[f"tsd_release_{setting}_mv"] >= fit[f"tsd_trip_{setting}_mv"]:
+            fail(f"tsd: setting {setting} releases at or above its trip")
+
+
 # ---- the model ---------------------------------------------------------------------------------------------
 
 MODEL_VARIABLES = (
@@ -138,6 +148,9 @@ def run_model(fit, vdd, folder):
     lines += [f"iref_at[{index}] = {fit[f'iref_{name}_ua'] * 1e-6!r};" for index, name in enumerate(NAMES)]
     lines += [f"model.{name} = {fit[name]!r};" for name in MODEL_VARIABLES]
     lines += [f"model.inl_lsb[{code}] = {fit[f'inl_{code:02d}_lsb']!r};" for code in range(CODES)]
+    for setting in range(SETTINGS):
+        lines.append(f"model.trip_mv[{setting}] = {fit[f'tsd_trip_{setting}_mv']!r};")
+        lines.append(f"model.release_mv[{setting}] = {fit[f'tsd_release_{setting}_mv']!r};")
     (folder / "model_fit.svh").write_text("\n".join(lines) + "\n")
     sources = [ROOT / "rtl" / "kaht_ctrl.sv", ROOT / "rtl" / "kaht_model.sv", BENCHES / "model_tb.sv"]
     build = execute(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp", *map(str, sources)], folder)
@@ -152,7 +165,8 @@ def run_model(fit, vdd, folder):
     code = scalar(log, "code", "the model")
     if code != int(code) or not 0 <= code <= CODES - 1:
         fail(f"the model's calibration gave no code ({code})")
-    return int(code), [scalar(log, f"model_v_{name}_mv", "the model") for name in NAMES]
+    trips = [scalar(log, f"model_trip_c_{setting}", "the model") for setting in range(SETTINGS)]
+    return int(code), [scalar(log, f"model_v_{name}_mv", "the model") for name in NAMES], trips
 
 
 def worst_error(model, transistors):
@@ -179,10 +193,12 @@ def main():
     fit_trim(simulate("model_trim", deck("model_trim.spice", header, netlist), folder), fit, deviation)
     fit_cmp(simulate("cmp", deck("cmp.spice", header_27, netlist), folder), fit)
     fit_noise(simulate("noise", deck("noise.spice", header_27, netlist), folder), fit)
+    ramps = simulate("tsd", deck("tsd.spice", header, netlist), folder)
+    fit_tsd(ramps, fit)
     for name in sorted(fit):
         print(f"fit_{name} = {fit[name]:.9g}")
 
-    code, model = run_model(fit, vdd, folder)
+    code, model, model_trips = run_model(fit, vdd, folder)
     held = simulate("ratio_dc", deck("ratio_dc.spice", header, netlist, f".param code={code}"), folder)
     transistors = [scalar(held, name, "ratio_dc") for name in ("v_m40_mv", "v_27_mv", "v_125_mv")]
     print(f"code = {code}")
@@ -191,6 +207,14 @@ def main():
     for name, value in zip(NAMES, transistors):
         print(f"tr_v_{name}_mv = {value:.6f}")
     print(f"err_mv = {worst_error(model, transistors):.6f}")
+
+    # The transistors' trip temperature, the ramp's level over the sensor's slope at the corner, against the
+    # model's, where its own output reaches the fitted level as the die warms
+    transistor_trips = [scalar(ramps, f"trip_c_{setting}", "tsd") for setting in range(SETTINGS)]
+    for setting in range(SETTINGS):
+        print(f"model_trip_c_{setting} = {model_trips[setting]:.4f}")
+        print(f"tr_trip_c_{setting} = {transistor_trips[setting]:.4f}")
+    print(f"tsd_err_k = {worst_error(model_trips, transistor_trips):.4f}")
 
 
 if __name__ == "__main__":

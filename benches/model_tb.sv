@@ -1,10 +1,12 @@
 // ==============================================================================
 // model_tb.sv
-// Model calibration at 27 C, output at three temperatures
+// Model calibration at 27 C, output at three temperatures, shutdown trips
 // ==============================================================================
 `timescale 1ns / 1ps
 module kaht_model_tb;
   localparam int unsigned DONE_CYCLES = 200;
+  localparam real TRIP_STEP_K = 0.02;
+  localparam real TRIP_SETTLE_NS = 60000.0;
 
   real        vdd = 1.8;
   real        vss = 0.0;
@@ -41,6 +43,41 @@ module kaht_model_tb;
     $display("model_v_%s_mv = %.6f", name, (outp - outn) * 1.0e3);
   endtask
 
+  // iref between the fitted temperatures, straight lines through them
+  function automatic real iref_between(input real temperature);
+    if (temperature < 27.0) return iref_at[0] + (iref_at[1] - iref_at[0]) * (temperature + 40.0) / 67.0;
+    return iref_at[1] + (iref_at[2] - iref_at[1]) * (temperature - 27.0) / 98.0;
+  endfunction
+
+  task automatic hold_at(input real temperature);
+    model.temp_c = temperature;
+    iref = iref_between(temperature);
+    model.update();
+    #(TRIP_SETTLE_NS);
+  endtask
+
+  // The die warms from 6 K below the setting in 0.02 K steps, each held for ten settling time constants; the
+  // trip is read halfway between the last step with trip low and the first with it high.
+  task automatic trip_at(input int setting);
+    real temperature;
+    real nominal;
+    hold_at(27.0);
+    th = setting[1:0];
+    #(TRIP_SETTLE_NS);
+    nominal = 95.0 + 10.0 * setting;
+    temperature = nominal - 6.0;
+    hold_at(temperature);
+    while (!trip && temperature < nominal + 15.0) begin
+      temperature += TRIP_STEP_K;
+      hold_at(temperature);
+    end
+    if (!trip) begin
+      $display("error: the model did not trip at setting %0d below %.1f C", setting, temperature);
+      $finish;
+    end
+    $display("model_trip_c_%0d = %.4f", setting, temperature - TRIP_STEP_K / 2.0);
+  endtask
+
   initial begin
     // after the model's own declarations have taken their defaults
     #1;
@@ -63,6 +100,9 @@ module kaht_model_tb;
     read_at(0, -40.0, "m40");
     read_at(1, 27.0, "27");
     read_at(2, 125.0, "125");
+
+    // ---- shutdown trips ----------------------------------------------------------------------------------
+    for (int setting = 0; setting < 4; setting++) trip_at(setting);
     $finish;
   end
 endmodule

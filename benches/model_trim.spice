@@ -21,6 +21,10 @@ vpcal pcal 0 {vdd}
 rpcal pcal cal 500
 rpen pcal en 500
 rpclk cmp_clk 0 500
+* thermal-shutdown setting 95 C, hysteresis tap off
+rpth1 th1 0 500
+rpth0 th0 0 500
+rphot hot 0 500
 * ---- dut ---------------------------------------------------------------------------------------------------
 xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 .include adc_load.spice

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 LEVELS = ("kaht_amp.spice", "kaht_analog.spice")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!?$")
+# A gmin stepping that fails hands over to the next method; only source stepping, the last, ends the analysis.
+FALLBACK = re.compile(r"(?i)^\s*warning: (dynamic|true) gmin stepping failed\s*$")
 
 
 def fail(message):
@@ -63,7 +65,7 @@ def simulate(name, text, folder):
     done = execute(["ngspice", "-b", path.name], folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if ERROR.search(line)]
+    bad = [line for line in log.split("\n") if ERROR.search(line) and not FALLBACK.search(line)]
     if done.returncode != 0 or bad:
         fail(f"ngspice failed in {name} ({bad[:2] or done.returncode}); see {folder / (name + '.log')}")
     return log

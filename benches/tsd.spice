@@ -12,11 +12,12 @@ Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
 .option method=gear reltol=1e-4
 * ---- parameters --------------------------------------------------------------------------------------------
 * The ramp's ends dlo and dhi (75 and 135 C on the sensor's slope) and the common mode vcm are set in the
-* control block. Each setting th = 0 to 3 has one segment of tseg: up in tramp, down in tramp, a pause at dlo.
+* control block. Each setting th = 0 to 3 has one segment of tseg: up in tramp with the hysteresis tap off, down
+* in tramp with it on, a pause at dlo.
 * The ramp runs at 10 K/ms. At twice that rate the trip rose by 0.05 K and the release fell by 0.07 K (tt), so
 * the comparator's delay adds under 0.05 K here.
 .param dlo=0.6 dhi=0.75 vcm=0.9 tsden=1 tramp=6m tseg=12.5m
-.csparam tseg={tseg} tend={4 * tseg} vh={vdd / 2}
+.csparam tseg={tseg} tramp={tramp} tend={4 * tseg} vh={vdd / 2}
 * ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xref vdd 0 iref kaht_iref_src
@@ -47,8 +48,13 @@ vten ten 0 {vdd * tsden}
 vddt vdd tvdd 0
 vith tithb tith 0
 xtsd tvdd 0 ten tp tn tvocm tith tth1 tth0 thys ttrip tvbp tvbpc tvbn tvbnc kaht_tsd
-* hys follows trip through a kit buffer
-xbhys ttrip 0 0 vdd vdd thys sky130_fd_sc_hd__buf_1
+* In the IP hys is hot, which follows trip through the controller. Here it is low on the way up and high on the
+* way down, switched at the ramp's ends, far from every tap, so that a tap on the wrong side shows as a wrong
+* level rather than as an oscillation of the loop through the controller.
+vthys thyss 0 pulse(0 {vdd} {tramp} 1u 1u {tramp - 2u} {tseg})
+rthys thyss thys 500
+* trip's load in kaht_analog, the controller's kit buffer
+xbtrip ttrip 0 0 vdd vdd ttripb sky130_fd_sc_hd__buf_1
 * the setting steps at each segment's start: th0 every segment, th1 every second one
 vtth0 tth0 0 pulse(0 {vdd} {tseg} 1u 1u {tseg - 1u} {2 * tseg})
 vtth1 tth1 0 pulse(0 {vdd} {2 * tseg} 1u 1u {2 * tseg - 1u} {4 * tseg})
@@ -109,16 +115,32 @@ reset
 tran 5u $&tend 0 20u
 
 * ---- trip and release --------------------------------------------------------------------------------------
-* each segment's crossings searched inside it, so that a setting that never trips cannot borrow another's
+* each crossing searched in its own ramp, so that a setting that never trips cannot borrow another's; a crossing
+* not found prints an error and no figure
+let missing = 0
 let trip_err_k = 0
 let hyst_min_k = 1e3
 let hyst_max_k = -1e3
 let idd_ua = 0
 foreach n 0 1 2 3
   let t0 = $n * tseg
-  let t1 = ($n + 1) * tseg
+  let t1 = t0 + tramp
+  let t2 = t0 + 2 * tramp
+  let t_up = -1
+  let t_dn = -1
   meas tran t_up when v(ttrip) = $&vh rise = 1 from = $&t0 to = $&t1
-  meas tran t_dn when v(ttrip) = $&vh fall = 1 from = $&t0 to = $&t1
+  meas tran t_dn when v(ttrip) = $&vh fall = 1 from = $&t1 to = $&t2
+  let found = (t_up >= t0) & (t_dn >= t1)
+  if t_up < t0
+    echo "error: setting $n did not trip on the way up"
+    let missing = missing + 1
+    let t_up = t1
+  end
+  if t_dn < t1
+    echo "error: setting $n did not release on the way down"
+    let missing = missing + 1
+    let t_dn = t2
+  end
   meas tran d_up find v(d) at = $&t_up
   meas tran d_dn find v(d) at = $&t_dn
   * supply and ith 20 us (0.2 K) before the trip, with the comparator near balance
@@ -131,10 +153,12 @@ foreach n 0 1 2 3
   let release_c = release_mv / $slope - 273.15
   let err_k = trip_c - (95 + 10 * $n)
   let hyst_k = trip_c - release_c
-  echo "trip_mv_$n = $&trip_mv"
-  echo "release_mv_$n = $&release_mv"
-  echo "trip_c_$n = $&trip_c"
-  echo "release_c_$n = $&release_c"
+  if found
+    echo "trip_mv_$n = $&trip_mv"
+    echo "release_mv_$n = $&release_mv"
+    echo "trip_c_$n = $&trip_c"
+    echo "release_c_$n = $&release_c"
+  end
   if abs(err_k) > abs(trip_err_k)
     let trip_err_k = err_k
   end
@@ -148,10 +172,12 @@ foreach n 0 1 2 3
     let idd_ua = 1e6 * (i_bal + ith_bal)
   end
 end
-echo "trip_err_k = $&trip_err_k"
-echo "hyst_min_k = $&hyst_min_k"
-echo "hyst_max_k = $&hyst_max_k"
-echo "idd_ua = $&idd_ua"
+if missing = 0
+  echo "trip_err_k = $&trip_err_k"
+  echo "hyst_min_k = $&hyst_min_k"
+  echo "hyst_max_k = $&hyst_max_k"
+  echo "idd_ua = $&idd_ua"
+end
 
 * ---- standby -----------------------------------------------------------------------------------------------
 * en low: supply and ith after 100 us

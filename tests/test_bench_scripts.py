@@ -2,6 +2,7 @@
 # test_bench_scripts.py
 # Measurements of the ratio and model benches
 # ==============================================================================
+import subprocess
 import sys
 from pathlib import Path
 
@@ -81,6 +82,19 @@ def test_simulate_without_ngspice_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("name", ["ratio_dc.log", "model_trim.log", "model_rfb.log"])
 def test_a_clean_log_has_no_error_line(name):
     assert not [line for line in case(name).split("\n") if netlist_runs.ERROR.search(line)]
+
+
+def test_gmin_fallback_is_not_an_error(tmp_path, monkeypatch):
+    fallback = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    monkeypatch.setattr(netlist_runs, "execute", lambda command, folder: subprocess.CompletedProcess(command, 0, fallback, ""))
+    assert "completed" in netlist_runs.simulate("tiny", "", tmp_path)
+
+
+def test_source_stepping_failure_is_an_error(tmp_path, monkeypatch):
+    failure = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+    monkeypatch.setattr(netlist_runs, "execute", lambda command, folder: subprocess.CompletedProcess(command, 0, failure, ""))
+    with pytest.raises(SystemExit, match="source stepping failed"):
+        netlist_runs.simulate("tiny", "", tmp_path)
 
 
 # ---- readers -----------------------------------------------------------------------------------------------
