@@ -558,5 +558,8 @@ and the planted fault.
   and the comparator turns a common-mode difference between the outputs and the string into a trip error
   through the two pairs' unequal gm (the lvt pair's tail was 1.25 uA, its gm about 0.7 of the NMOS pair's),
   about 0.3 mV per mV here.
-- Fix: the loop's pair is nfet_01v8 of the same area (0.8 mV), and the PMOS pair's tail is 1.9 uA, so that
-  the two pairs' gm are nearly equal at the trip.
+- Fix: the loop's pair is nfet_01v8 of the same area (0.8 mV), and the PMOS pair's tail is 1.9 uA. The
+  nominal corners then trip within 1.2 K of the setting. In eight samples a corner the trip still follows the
+  sensor's output common mode, at about +0.3 mV per mV at tt and ss_hot, so the gm are not yet equal. A tail
+  of 1.4 uA (W 2.25) took that out at tt (trip sigma 1.37 K against 1.86 K) but not at ss_hot, and moved the
+  hot corners' mean down by about 1.2 K (ff_hot -2.7 K over four samples against -0.9 K), so 1.9 uA stays.
