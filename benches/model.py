@@ -169,6 +169,19 @@ def run_model(fit, vdd, folder):
     return int(code), [scalar(log, f"model_v_{name}_mv", "the model") for name in NAMES], trips
 
 
+def trip_temperatures(outputs, levels):
+    """Where the output, given at the settings' temperatures 10 K apart, reaches each setting's level: from the
+    setting's own temperature along the local slope."""
+    trips = []
+    for setting, level in enumerate(levels):
+        low = max(setting - 1, 0)
+        slope = (outputs[low + 1] - outputs[low]) / 10
+        if slope <= 0:
+            fail(f"model_hot: the output does not rise from {95 + 10 * low} to {105 + 10 * low} C")
+        trips.append(95 + 10 * setting + (level - outputs[setting]) / slope)
+    return trips
+
+
 def worst_error(model, transistors):
     return max(abs(m - t) for m, t in zip(model, transistors))
 
@@ -208,12 +221,19 @@ def main():
         print(f"tr_v_{name}_mv = {value:.6f}")
     print(f"err_mv = {worst_error(model, transistors):.6f}")
 
-    # The transistors' trip temperature, the ramp's level over the sensor's slope at the corner, against the
-    # model's, where its own output reaches the fitted level as the die warms
-    transistor_trips = [scalar(ramps, f"trip_c_{setting}", "tsd") for setting in range(SETTINGS)]
+    # The transistors' trip temperature, where the sensor's output with the code held reaches the comparator's
+    # trip level from the ramps, against the model's, where its own output reaches the fitted level as the die
+    # warms. The tsd bench's own conversion, the ramp's level over the sensor's slope at the corner's
+    # temperature, is printed beside it.
+    hot = sections(simulate("model_hot", deck("model_hot.spice", header, netlist, f".param code={code}"), folder),
+                   "at temp")
+    outputs = [scalar(section(hot, str(95 + 10 * setting), "model_hot"), "v_mv", "model_hot")
+               for setting in range(SETTINGS)]
+    transistor_trips = trip_temperatures(outputs, [fit[f"tsd_trip_{setting}_mv"] for setting in range(SETTINGS)])
     for setting in range(SETTINGS):
         print(f"model_trip_c_{setting} = {model_trips[setting]:.4f}")
         print(f"tr_trip_c_{setting} = {transistor_trips[setting]:.4f}")
+        print(f"ramp_trip_c_{setting} = {scalar(ramps, f'trip_c_{setting}', 'tsd'):.4f}")
     print(f"tsd_err_k = {worst_error(model_trips, transistor_trips):.4f}")
 
 

@@ -11,12 +11,13 @@ Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
 * ---- options -----------------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
 * ---- parameters --------------------------------------------------------------------------------------------
-* The ramp's ends dlo and dhi (75 and 135 C on the sensor's slope) and the common mode vcm are set in the
-* control block. Each setting th = 0 to 3 has one segment of tseg: up in tramp with the hysteresis tap off, down
-* in tramp with it on, a pause at dlo.
+* The first ramp's ends dlo and dhi (75 and 105 C on the sensor's slope), the step dstep between the settings'
+* ramps (10 K) and the common mode vcm are set in the control block. Each setting th = 0 to 3 has one segment of
+* tseg: up from 20 K below its trip to 10 K above it in tramp with the hysteresis tap off, down in tramp with it
+* on, a pause at the bottom; the last ramp reaches 135 C.
 * The ramp runs at 10 K/ms. At twice that rate the trip rose by 0.05 K and the release fell by 0.07 K (tt), so
 * the comparator's delay adds under 0.05 K here.
-.param dlo=0.6 dhi=0.75 vcm=0.9 tsden=1 tramp=6m tseg=12.5m
+.param dlo=0.6 dhi=0.75 dstep=0.018 vcm=0.9 tsden=1 tramp=3m tseg=6.5m
 .csparam tseg={tseg} tramp={tramp} tend={4 * tseg} vh={vdd / 2}
 * ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
@@ -58,8 +59,11 @@ xbtrip ttrip 0 0 vdd vdd ttripb sky130_fd_sc_hd__buf_1
 * the setting steps at each segment's start: th0 every segment, th1 every second one
 vtth0 tth0 0 pulse(0 {vdd} {tseg} 1u 1u {tseg - 1u} {2 * tseg})
 vtth1 tth1 0 pulse(0 {vdd} {2 * tseg} 1u 1u {2 * tseg - 1u} {4 * tseg})
-* outputs through the balun: the sensor's measured common mode and a triangle in d, repeated each segment
-vramp d 0 pwl(0 {dlo} {tramp} {dhi} {2 * tramp} {dlo} {tseg} {dlo}) r=0
+* outputs through the balun: the sensor's measured common mode and a triangle in d, repeated each segment and
+* stepped up 10 K a setting
+vramp d1 0 pwl(0 {dlo} {tramp} {dhi} {2 * tramp} {dlo} {tseg} {dlo}) r=0
+vstair d d1 pwl(0 0 {tseg} 0 {tseg + 1u} {dstep} {2 * tseg} {dstep} {2 * tseg + 1u} {2 * dstep} {3 * tseg}
++ {2 * dstep} {3 * tseg + 1u} {3 * dstep})
 vcm c 0 {vcm}
 xtbal d c tp tn kaht_balun
 rd d 0 1e10
@@ -100,7 +104,8 @@ let slope_mv_k = 1000 * v_out / t_k
 let v_cm = (v(outp) + v(outn)) / 2
 let vcm_mv = 1000 * v_cm
 let v_lo = v_out * (75 + 273.15) / t_k
-let v_hi = v_out * (135 + 273.15) / t_k
+let v_hi = v_out * (105 + 273.15) / t_k
+let v_step = v_out * 10 / t_k
 echo "code = $&code"
 echo "slope_mv_k = $&slope_mv_k"
 echo "vcm_mv = $&vcm_mv"
@@ -111,6 +116,7 @@ set slope = "$&slope_mv_k"
 alterparam vcm = $&v_cm
 alterparam dlo = $&v_lo
 alterparam dhi = $&v_hi
+alterparam dstep = $&v_step
 reset
 tran 5u $&tend 0 20u
 

@@ -6,29 +6,30 @@
 
 * ---- threshold string ----------------------------------------------------------------------------------------
 * ith (7.5 uA) from the top tap down to n4, so that r_p - r_n = ith x R of the section between the taps chosen.
-* The taps are 95 to 125 C in 10 K steps, and 85 C for the 95 C setting's release, at 1.8152 mV/K x T_K: the
-* sensor's slope at tt, where the tsd bench then trips within 0.1 K of the setting. Two strips in parallel, 1 um
-* wide as the reference resistor is, because the kit's poly CD corner moves R by about 1/W. 1,160 um^2 in all.
-xrp43a ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrp43b ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrp32a p3 p2 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrp32b p3 p2 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrp21a p2 p1 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrp21b p2 p1 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrp10a p1 p0 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrp10b p1 p0 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrpma p0 mid vss sky130_fd_pr__res_high_po w=1 l=265.84
-xrpmb p0 mid vss sky130_fd_pr__res_high_po w=1 l=265.84
-xrnma mid n0 vss sky130_fd_pr__res_high_po w=1 l=265.84
-xrnmb mid n0 vss sky130_fd_pr__res_high_po w=1 l=265.84
-xrn01a n0 n1 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrn01b n0 n1 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrn12a n1 n2 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrn12b n1 n2 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrn23a n2 n3 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrn23b n2 n3 vss sky130_fd_pr__res_high_po w=1 l=6.31
-xrn34a n3 n4 vss sky130_fd_pr__res_high_po w=1 l=6.27
-xrn34b n3 n4 vss sky130_fd_pr__res_high_po w=1 l=6.27
+* The taps are 95 to 125 C in 10 K steps, and 85 C for the 95 C setting's release, at 1.8242 mV/K x T_K: the
+* sensor's mean output over mismatch, 0.5% above its nominal run at tt, so that the samples' trips centre on the
+* setting. Two strips in parallel, 1 um wide as the reference resistor is, because the kit's poly CD corner moves
+* R by about 1/W. 1,170 um^2 in all.
+xrp43a ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrp43b ith p3 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrp32a p3 p2 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrp32b p3 p2 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrp21a p2 p1 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrp21b p2 p1 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrp10a p1 p0 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrp10b p1 p0 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrpma p0 mid vss sky130_fd_pr__res_high_po w=1 l=267.16
+xrpmb p0 mid vss sky130_fd_pr__res_high_po w=1 l=267.16
+xrnma mid n0 vss sky130_fd_pr__res_high_po w=1 l=267.16
+xrnmb mid n0 vss sky130_fd_pr__res_high_po w=1 l=267.16
+xrn01a n0 n1 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrn01b n0 n1 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrn12a n1 n2 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrn12b n1 n2 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrn23a n2 n3 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrn23b n2 n3 vss sky130_fd_pr__res_high_po w=1 l=6.34
+xrn34a n3 n4 vss sky130_fd_pr__res_high_po w=1 l=6.30
+xrn34b n3 n4 vss sky130_fd_pr__res_high_po w=1 l=6.30
 
 * ---- midpoint loop -------------------------------------------------------------------------------------------
 * The sink at the string's foot carries ith itself, and its gate holds mid at vocm. vocm reaches a gate only.

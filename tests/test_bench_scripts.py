@@ -426,3 +426,14 @@ def test_unfinished_or_missing_code_fails(old, new):
     assert old in text
     with pytest.raises(SystemExit, match="did not finish with a code|printed no code"):
         ratio.found_code(text.replace(old, new))
+
+
+def test_trip_temperature_follows_the_local_slope():
+    outputs = [670.0, 688.0, 706.0, 724.0]
+    trips = model.trip_temperatures(outputs, [670.0 - 0.9, 688.0, 706.0 + 1.8, 724.0])
+    assert trips == pytest.approx([94.5, 105.0, 116.0, 125.0])
+
+
+def test_trip_temperature_of_a_falling_output_fails():
+    with pytest.raises(SystemExit, match="does not rise"):
+        model.trip_temperatures([670.0, 660.0, 706.0, 724.0], [670.0, 688.0, 706.0, 724.0])

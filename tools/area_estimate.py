@@ -27,7 +27,8 @@ RES_PITCH = 0.95         # kaht_rfb as drawn: 21284 um^2 over its 92 units' 2241
 RES_HEADS = 4.0          # the two contact heads of a res_high_po unit
 MIM_MARGIN = 2.0         # capm enclosure and spacing to the next plate
 PNP_PITCH = 6.44         # the kit's fixed pnp_05v5_W3p40L3p40 cell
-KIT_CELLS = {"sky130_fd_sc_hd__buf_1": 1.38 * 2.72, "sky130_fd_sc_hd__buf_2": 1.84 * 2.72}
+KIT_CELLS = {"sky130_fd_sc_hd__buf_1": 1.38 * 2.72, "sky130_fd_sc_hd__buf_2": 1.84 * 2.72,
+             "sky130_fd_sc_hd__inv_1": 1.38 * 2.72, "sky130_fd_sc_hd__and2_1": 2.30 * 2.72}
 
 
 class AreaError(Exception):

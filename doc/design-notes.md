@@ -643,3 +643,52 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   sensor's output common mode, at about +0.3 mV per mV at tt and ss_hot, so the gm are not yet equal. A tail
   of 1.4 uA (W 2.25) took that out at tt (trip sigma 1.37 K against 1.86 K) but not at ss_hot, and moved the
   hot corners' mean down by about 1.2 K (ff_hot -2.7 K over four samples against -0.9 K), so 1.9 uA stays.
+
+## The shutdown fault's run did not end
+
+- Seen: with the planted fault tsd_hyst_wrong_side applied, the tsd bench at tt ran for more than 20 minutes
+  without finishing (its unpatched run takes about 2 minutes), first with hys following trip through a kit
+  buffer and again with a 20 us digital delay in that path.
+- Cause: a hysteresis tap on the wrong side turns hys = trip into a relaxation oscillator wherever the ramp lies
+  between the two taps, and the transient resolves every edge of it.
+- Fix: the bench holds hys low on the way up and high on the way down, switched at the ramp's ends, far from
+  every tap. For a working comparator this is what hot does, since it follows trip. With the fault the run ends
+  in about 2 minutes and reads a hysteresis of -9.9 K at tt (trip 10 K early, release 10 K late), which the row
+  tsd_hyst catches.
+
+## The model bench's first shutdown fit hung
+
+- Seen: a DC sweep of kaht_tsd's differential input (model_tsd.spice, 0.1 mV steps) took 7 s with ngspice's
+  default parsing and did not finish in 6 minutes under signoff, where every point started gmin stepping.
+- Cause: the sign-off runs ngspice with HSPICE-compatible parsing, under which this sweep did not carry each
+  point's solution into the next; a bisection of single operating points ran in 27 s but one of its points fell
+  back to true gmin stepping, which the model bench's log check took for a failed run.
+- Fix: the model takes its trip and release levels from the tsd bench's ramps, the transistors' own figures, and
+  the DC fit deck was dropped. A fallback of gmin stepping that hands over to the next method is no longer an
+  error in the command benches' log check; source stepping failing still is.
+
+## The shutdown trip's spread under mismatch
+
+- Seen: tsd_trip_mc, the worst setting's trip error as a statistic of eight samples a corner (the project's
+  rule: its +/-6 K bound lies within 3 sigma of the mean), misses at every corner. The figures below are mean /
+  sigma / (mean - 3 sigma, mean + 3 sigma) of trip_err_k in K, tsd bench, schematic, eight samples.
+- Attempt 1 (branch tsd, f60e94f): midpoint loop on an NMOS pair, the lvt PMOS pair's tail at 1.9 uA, taps at
+  1.8152 mV/K of absolute temperature (the nominal run at tt). tt -1.60 / 1.86 / (-7.2, +4.0); ss_cold
+  -1.97 / 2.37 / (-9.1, +5.1); ss_hot -1.66 / 2.54 / (-9.3, +6.0); ff_hot -0.88 / 2.38 / (-8.0, +6.3).
+- Attempt 2: the PMOS pair's tail at 1.4 uA, for equal gm of the two pairs at tt. The sigma at tt fell to
+  1.37 K, but the hot corners' mean fell by about 1.2 K (ff_hot -2.7 K over four samples, worst -5.73 K), so
+  the 1.9 uA tail was kept.
+- Attempt 3 (this cut): the taps at 1.8242 mV/K, the sensor's mean output over mismatch (doc/function_mc.md),
+  0.5% above the nominal run. tt +1.58 / 2.60 / (-6.2, +9.4); ss_cold +1.26 / 2.17 / (-5.2, +7.8); ss_hot
+  +1.55 / 2.76 / (-6.7, +9.8); ff_hot +1.70 / 2.30 / (-5.2, +8.6). The nominal corners trip 1.5 to 2.2 K
+  above the setting (tsd_trip met), and the tsd bench's conversion at tt reads about 1 K above the trip
+  temperature found with the sensor's output held at the settings' temperatures (model bench, tr_trip_c).
+- Cause: the samples' sigma of 2.2 to 2.8 K needs to be under 2 K for +/-6 K at 3 sigma. Part of it is the
+  sensor's own spread, which kaht_tsd cannot remove (err_pct sigma 0.18 to 0.32%, 0.7 to 1.3 K at 398 K, and
+  more after the bench's extrapolation from -40 C at ss_cold); the rest is the comparator's sensitivity to the
+  outputs' common mode through the two pairs' unequal gm (about 0.3 mV per mV), the threshold copy's ratio
+  (0.12 to 0.17% sigma, about 0.6 K) and the pairs' offsets. The worst of four settings, taken with its sign,
+  also widens the statistic against one setting's.
+- Left open: tsd_trip_mc stands in signoff/pending with attempt 3's figures. Next to try: a wider lvt pair
+  deeper in weak inversion so that its gm tracks the NMOS pair's over the corners, and the statistic of each
+  setting on its own.
