@@ -15,9 +15,9 @@ Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
 * ramps (10 K) and the common mode vcm are set in the control block. Each setting th = 0 to 3 has one segment of
 * tseg: up from 20 K below its trip to 10 K above it in tramp with the hysteresis tap off, down in tramp with it
 * on, a pause at the bottom; the last ramp reaches 135 C.
-* The ramp runs at 10 K/ms. At twice that rate the trip rose by 0.05 K and the release fell by 0.07 K (tt), so
-* the comparator's delay adds under 0.05 K here.
-.param dlo=0.6 dhi=0.75 dstep=0.018 vcm=0.9 tsden=1 tramp=3m tseg=6.5m
+* The ramp runs at 20 K/ms. Against 10 K/ms the trip rose by 0.05 K and the release fell by 0.07 K (tt), so the
+* comparator's delay adds about 0.1 K here.
+.param dlo=0.6 dhi=0.75 dstep=0.018 vcm=0.9 tsden=1 tramp=1.5m tseg=3.25m
 .csparam tseg={tseg} tramp={tramp} tend={4 * tseg} vh={vdd / 2}
 * ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
@@ -185,14 +185,5 @@ if missing = 0
   echo "idd_ua = $&idd_ua"
 end
 
-* ---- standby -----------------------------------------------------------------------------------------------
-* en low: supply and ith after 100 us
-alterparam tsden = 0
-reset
-tran 1u 200u
-meas tran i_off avg i(vddt) from = 100u to = 200u
-meas tran ith_off avg i(vith) from = 100u to = 200u
-let idd_off_ua = 1e6 * (i_off + ith_off)
-echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

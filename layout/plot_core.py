@@ -46,13 +46,13 @@ FRAMES = (255, 1)                        # the details and their places in the o
 # labels). A clipped panel is framed in its cell's whole view too.
 CELLS       = ("kaht_pnp", "kaht_rfb", "kaht_bias")
 RFB_DETAIL  = db.DBox(-1.385, -8.01, 14.8, 3.5)
-BIAS_DETAIL = db.DBox(508, -11.5, 561.5, 12)
+BIAS_DETAIL = db.DBox(1027, -13.5, 1080.5, 25.6)
 PANELS = [
-    ("kaht_bias",                  "kaht_bias", 1, None,        (0, 0),     False),
+    ("kaht_bias (x0.5)",           "kaht_bias", 0.5, None,      (0, 0),     False),
     ("kaht_rfb",                   "kaht_rfb",  1, None,        (0, 48),    False),
     ("kaht_pnp (x3)",              "kaht_pnp",  3, None,        (100, 216), True),
     ("kaht_rfb, left end (x6)",    "kaht_rfb",  6, RFB_DETAIL,  (100, 126), True),
-    ("kaht_bias, right end (x5)",  "kaht_bias", 5, BIAS_DETAIL, (225, 196), True),
+    ("kaht_bias, right end (x3)",  "kaht_bias", 3, BIAS_DETAIL, (225, 196), True),
 ]
 LEGEND  = (225, 126)
 CAPTION = "Drawn by layout/kaht_core.tcl, plotted by layout/plot_core.py"

@@ -692,3 +692,14 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
 - Left open: tsd_trip_mc stands in signoff/pending with attempt 3's figures. Next to try: a wider lvt pair
   deeper in weak inversion so that its gm tracks the NMOS pair's over the corners, and the statistic of each
   setting on its own.
+
+## The function's tail after the thermal-shutdown netlist
+
+- Seen: in CI of 13b6512 (kaht_tsd in kaht_analog, kaht_bias with the master diode and L = 20 units) the whole
+  bench's sample 6 at ff_hot read 2.46%, beyond the locked function bound of 2.32%. Mean + 3 sigma of the eight
+  samples a corner: tt 2.76%, ss_cold 2.00%, ss_hot 2.57%, ff_hot 3.10%.
+- Cause: the fixed seeds draw anew whenever the netlist changes, and the tail at the hot corners and at tt is
+  the one that A8's analysis predicts (the kit pair's excess sets the mean near 1.7 to 2.1%).
+- Fix: none here. function_mc is a statistic row (mean +/- 3 sigma of eight samples a corner) as the plan's
+  finding A27 asks of the first issue that sees a sample beyond the bound, and stands in signoff/pending with
+  these figures; its three attempts belong to the next issue's work on the function's tail.
