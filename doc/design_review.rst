@@ -12,7 +12,8 @@ Kaht design review record
 
 The plan was reviewed before any circuit existed (findings R1 to R9), the first cut of the whole circuit
 was reviewed again (findings A1 to A7), and the built specification with the plan beyond it once more
-(findings A8 to A17; A11 to A15 are the thermal-shutdown comparator's, which is not built yet). Each finding is listed below with the case that fails without its fix,
+(findings A8 to A17; A11 to A15 are the thermal-shutdown comparator's), and the finished bias once more (A18 to
+A28, of which A19 and A21 are built with the comparator and the rest belong to the next issue). Each finding is listed below with the case that fails without its fix,
 its severity, the fix or the reason for none, and the test or run that covers it. Severity is high where a
 binding row fails, medium where a row holds with too little margin or a fault could pass unseen, and low where
 only a record or a budget is affected. Locked rows are the specification's (signoff/kaht.limits.toml); own rows
@@ -21,7 +22,10 @@ are the project's (signoff/kaht.toml, signoff/kaht_core.toml).
 Figures today are from `signoff run signoff/kaht.toml` (SIGNOFF PASS) and `signoff run signoff/kaht_core.toml`
 (SIGNOFF PASS) in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-26 00:13 UTC on commit a2ca1ac,
 on the schematic with kaht_bias, kaht_pnp and kaht_rfb extracted from their layout (signoff/kaht_core.toml on
-the layout alone), unless a row names another run.
+the layout alone), unless a row names another run. The rows A11, A13 to A15, A19 and A21 and the function's
+samples of A8 are from CI of 2026-12-26 06:15 UTC on commit 62399cc (SIGNOFF OPEN for kaht, only own rows in
+signoff/pending, and SIGNOFF PASS for kaht_core; 30 min 3 s on 8 cores), after the thermal-shutdown netlist;
+the README's results table holds every row from that run.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +127,7 @@ the layout alone), unless a row names another run.
      - high
      - Emitter and DAC sources of four units each at 15 times the area, interleaved in the drawn kaht_bias; the
        function's distribution reported from samples. The mean is the kit pair's excess and stays.
-     - Own rows emitter_ratio (kaht.toml and, on the extracted cell, kaht_core.toml) and function_mc. emitter_ratio -0.28..+0.42% over 20 samples at every corner (met, +/-0.75); function_mc 1.03-2.28% over 8 samples at every corner (met, +/-2.32; ff_hot 1.84-2.28%). `make function-mc` (doc/function_mc.md, commit fc493c3, 20 samples a corner, extracted kaht_bias, kaht_pnp and kaht_rfb): every sample within 2.32%; ff_hot mean 1.98%, sigma 0.18%, largest 2.28%; ss_cold mean 1.51%, sigma 0.32%, largest 2.03%. Mean + 3 sigma at ff_hot is 2.51%, so a part beyond the bound remains possible at the hot corners, as the plan's analysis says.
+     - Own rows emitter_ratio (kaht.toml and, on the extracted cell, kaht_core.toml) and function_mc. emitter_ratio -0.28..+0.42% over 20 samples at every corner (met, +/-0.75); function_mc 1.03-2.28% over 8 samples at every corner (met, +/-2.32; ff_hot 1.84-2.28%). `make function-mc` (doc/function_mc.md, commit fc493c3, 20 samples a corner, extracted kaht_bias, kaht_pnp and kaht_rfb): every sample within 2.32%; ff_hot mean 1.98%, sigma 0.18%, largest 2.28%; ss_cold mean 1.51%, sigma 0.32%, largest 2.03%. Mean + 3 sigma at ff_hot is 2.51%, so a part beyond the bound remains possible at the hot corners, as the plan's analysis says. After the thermal-shutdown netlist (CI on 62399cc) sample 6 at ff_hot read 2.46%, so function_mc became a statistic row as A27 asks: mean + 3 sigma of 8 samples 2.00% (ss_cold), 2.76% (tt), 2.57% (ss_hot) and 3.10% (ff_hot), missed and in signoff/pending with A8's analysis; the nominal function row is met (1.01-1.76%).
    * - A9
      - No power-down: the analog part draws 130-163 uA whatever en does.
      - medium
@@ -139,8 +143,10 @@ the layout alone), unless a row names another run.
    * - A11
      - The thermal-shutdown comparator does not exist.
      - medium
-     - kaht_tsd on outp and outn, threshold from an iref copy in a res_high_po string, four settings, hysteresis.
-     - Not built yet: the next work of the plan.
+     - kaht_tsd in kaht_analog: an NMOS pair on outp against vocm + V_th/2 and an lvt PMOS pair on outn against
+       vocm - V_th/2, summed in one folded cascode; V_th from a 7.5 uA iref copy in a 1 um res_high_po string
+       (1,170 um^2) with taps at 1.8242 mV/K, the sensor's mean output; th[1:0] by taps, hysteresis one tap lower.
+     - Own rows tsd_trip, tsd_trip_mc, tsd_hyst, tsd_hyst_wide, tsd_current (tsd bench), hot_flag_hot, hot_flag_cold (whole bench, th at 115 C), model_tsd (model bench); planted fault tsd_hyst_wrong_side. tsd_trip +1.49..+2.22 K over the corners (met, +/-4; the trip temperature with the code held is +0.0..+2.6 K, datasheet section 9.2); tsd_hyst 10.17-10.41 K (met, 8-12); tsd_current 10.1-13.5 uA (met, <= 15); hot 1 at ss_hot and ff_hot, 0 at tt and ss_cold (met); model_tsd 0.046-0.050 K (met, <= 1). tsd_trip_mc, mean +/- 3 sigma of 8 samples at ss_hot, -6.75..+9.90 K (missed, in signoff/pending after three recorded attempts, doc/design-notes.md). tsd_hyst_wrong_side caught by tsd_hyst: -9.9 K.
    * - A12
      - Seven of nine analog cells were undrawn.
      - low
@@ -150,17 +156,17 @@ the layout alone), unless a row names another run.
      - The threshold copy's ratio to iref would be about five times its budget, through the 32 um^2 input diode.
      - medium
      - Input diode and threshold copy about 1500 um^2 each; an own row on the copy's ratio.
-     - Not built yet (kaht_tsd, A11). The input diode is still 32 um^2 (W 16, L 2), since the copies at L = 2 (amplifier, DAC, bias branches) take their current from it.
+     - Own row threshold_copy, mean +/- 3 sigma of 20 samples a corner, in kaht.toml and on the extracted cell in kaht_core.toml: -0.536..+0.466% (met, +/-0.6). A master diode of four source units and a copy of three, every unit W 47.3, L 20 (946 um^2 of gate a unit: 3,784 um^2 in the master, 2,838 um^2 in the copy); the first cut at L = 15 missed as a statistic (0.89% at ss_cold), three attempts in doc/design-notes.md.
    * - A14
      - The controller's hot rules lose the hysteresis on every en cycle.
      - medium
      - hot held in a register that en does not reset.
-     - Not built yet (kaht_tsd, A11).
+     - kaht_ctrl: trip synchronised by two flip-flops; hot follows it only from the third edge after done, is held from en falling, and is cleared only by the new power-on reset por_n; hot drives kaht_tsd's hysteresis tap. Logic bench (Icarus and Verilator): the sequence hot, cool into the band, en cycled, still hot, cool below the release, por_n, with 15 checks and 0 failures; logic_bench and logic_reset met; the reset test reads hot and tsd_th.
    * - A15
      - Centring the threshold string on vocm would load a 2.4 MOhm node.
      - medium
      - vocm on a gate only, the string's midpoint held by a local loop.
-     - Not built yet (kaht_tsd, A11).
+     - vocm reaches the gate of the midpoint loop's NMOS pair only; every locked row runs with kaht_tsd in kaht_analog and in the loop bench. Whole bench vocm_mv 799.0, 898.2, 811.7 and 1003.0 mV at ss_cold, tt, ss_hot and ff_hot (801, 899, 812 and 1003 mV before kaht_tsd); pm_dm, pm_cm and loop_gain met (loop_gain 226.5 at ss_hot, >= 220).
    * - A16
      - The benches' iref sink had no compliance, so power-down would be judged on a pin driven far below vss.
      - medium
@@ -170,14 +176,26 @@ the layout alone), unless a row names another run.
      - The function_mc estimate had the residual's sign reversed, and the mirror was not the lever at 125 C.
      - low
      - A8 rewritten on the measured samples; function_mc written with its best figure.
-     - function_mc (A8): met at its first run, so it never stood in signoff/pending. With the mirror matched the spread at ff_hot is 0.18% sigma (20 samples), against 0.41% before.
+     - function_mc (A8): met at its first run, and in signoff/pending since it became a statistic row on 62399cc (A8, A27). With the mirror matched the spread at ff_hot is 0.18% sigma (20 samples), against 0.41% before.
+
+   * - A19
+     - The iref pin sits at 0.306 V at ss_cold, and no row holds it.
+     - low
+     - The pin stays on the master diode through the tie; own row iref_pin.
+     - Own row iref_pin in kaht_core.toml (bias bench, extracted cell): 0.306-0.854 V over the corners (met, >= 0.28; least at ss_cold).
+   * - A21
+     - A13's larger diode would also feed the L = 2 copies, and the L = 15 sources drift against an L = 2 diode.
+     - medium
+     - A master diode of four source units with its own cascode for the long family (e1, e8, idac, the threshold copy); one more unit, uncascoded, feeds an NMOS mirror that draws the 2.5 uA of a separate L = 2 diode.
+     - threshold_copy and emitter_ratio (-0.28..+0.38% over 20 extracted samples a corner, met, +/-0.75); startup 40.8-56.8 us and wake_time 36.2-49.7 us at every corner (met, <= 100); standby_current 0.152-2.69 uA (met, <= 5). kaht_bias is drawn as one row of 22 units, 42,393 um^2, over the 16,000 um^2 that A24 budgets (doc/design-notes.md).
+
 
 2. Whole sensor under mismatch
 ------------------------------
 
 .. samples: start
 
-The whole bench's mismatch samples, generated by tools/samples_table.py from `signoff run` in CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-26 00:13 UTC on commit a2ca1ac (17 min 2 s for the whole CI on 8 cores). Each sample
+The whole bench's mismatch samples, generated by tools/samples_table.py from CI (`bash .ci/run` on a clean clone, empty HOME) of 2026-12-26 06:15 UTC on commit 62399cc (30 min 3 s for the whole CI on 8 cores). Each sample
 calibrates at its corner and is read after release: the function error err_pct (%), the residual
 offset offset_mv (mV, input-referred) and the code found. The netlist is the
 schematic, kaht_bias, kaht_pnp and kaht_rfb extracted.
@@ -185,38 +203,38 @@ schematic, kaht_bias, kaht_pnp and kaht_rfb extracted.
 ======== ======   =======   =========   ====
 corner   sample   err_pct   offset_mv   code
 ======== ======   =======   =========   ====
-tt            1     1.480       0.057     38
-tt            2     1.913       0.031     34
-tt            3     1.553       0.167     39
-tt            4     1.973       0.119     28
-tt            5     1.989       0.016     35
-tt            6     1.867       0.085     27
-tt            7     2.211       0.120     41
-tt            8     1.368       0.066     34
-ss_cold       1     1.399       0.001     38
-ss_cold       2     1.922       0.073     34
-ss_cold       3     1.094       0.156     39
-ss_cold       4     1.413       0.112     29
-ss_cold       5     2.028       0.064     35
-ss_cold       6     1.986       0.125     27
-ss_cold       7     1.846       0.050     42
-ss_cold       8     1.029       0.053     34
-ss_hot        1     1.618       0.077     38
-ss_hot        2     1.908       0.015     34
-ss_hot        3     2.108       0.091     39
-ss_hot        4     1.571       0.006     28
-ss_hot        5     1.926       0.001     35
-ss_hot        6     1.714       0.084     27
-ss_hot        7     2.032       0.093     41
-ss_hot        8     1.734       0.005     34
-ff_hot        1     2.284       0.188     37
-ff_hot        2     2.086       0.042     34
-ff_hot        3     2.195       0.217     39
-ff_hot        4     1.839       0.025     28
-ff_hot        5     2.081       0.095     35
-ff_hot        6     2.040       0.120     27
-ff_hot        7     1.925       0.141     41
-ff_hot        8     1.914       0.073     34
+tt            1     1.828       0.162     31
+tt            2     2.211       0.135     31
+tt            3     1.461       0.061     32
+tt            4     1.850       0.047     24
+tt            5     1.448       0.071     34
+tt            6     2.101       0.085     30
+tt            7     1.217       0.152     35
+tt            8     1.769       0.042     29
+ss_cold       1     1.097       0.099     32
+ss_cold       2     1.469       0.099     32
+ss_cold       3     1.423       0.025     32
+ss_cold       4     1.398       0.009     24
+ss_cold       5     1.500       0.036     34
+ss_cold       6     1.728       0.000     30
+ss_cold       7     1.133       0.061     35
+ss_cold       8     1.381       0.076     29
+ss_hot        1     1.581       0.040     31
+ss_hot        2     2.089       0.059     31
+ss_hot        3     1.453       0.131     32
+ss_hot        4     1.965       0.017     24
+ss_hot        5     1.314       0.102     34
+ss_hot        6     2.024       0.032     30
+ss_hot        7     1.479       0.108     35
+ss_hot        8     1.654       0.009     29
+ff_hot        1     1.859       0.029     31
+ff_hot        2     2.313       0.008     31
+ff_hot        3     1.770       0.146     32
+ff_hot        4     2.428       0.105     24
+ff_hot        5     1.519       0.161     34
+ff_hot        6     2.462       0.095     30
+ff_hot        7     2.179       0.140     34
+ff_hot        8     2.161       0.129     29
 ======== ======   =======   =========   ====
 
 .. samples: end
