@@ -28,3 +28,14 @@ xmcd nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
 xms  ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xmsc iref nc ns vss sky130_fd_pr__nfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.6 pd=80.6
 .ends kaht_iref_src
+
+* ---- kaht_iref_ideal -----------------------------------------------------------------------------------------
+* The same bandgap over the same resistor, sunk without the chip's mirror, for a block whose threshold follows
+* iref one to one. The sink gives way below 0.1 V, so that the pin has somewhere to go with en low.
+.subckt kaht_iref_ideal vdd vss iref
+bbg bg vss v = {min(1.2, max(0, v(vdd, vss) - 0.3))}
+xrref bg rr vss sky130_fd_pr__res_high_po w=1 l=368
+vsense rr vss 0
+bsink iref vss i = i(vsense) * min(1, max(0, v(iref, vss) / 0.1))
+.ends kaht_iref_ideal
+

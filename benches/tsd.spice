@@ -33,13 +33,9 @@ xsen vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp 
 .nodeset v(xsen.xchain.xcmp.sq)=0 v(xsen.xchain.xcmp.sqb)={vdd}
 
 * ---- comparator under test ---------------------------------------------------------------------------------
-* Its reference is the bandgap over the reference resistor of iref.spice, sunk without the chip's mirror: that
+* Its reference is the bandgap over the reference resistor without the chip's mirror (iref.spice): that
 * mirror's mismatch (about 0.8% of iref, 1 sigma) is the chip's, and moves the threshold one to one with iref.
-* The sink gives way below 0.1 V, so that the pin has somewhere to go with en low.
-btbg tbg 0 v = {min(1.2, max(0, vdd - 0.3))}
-xtrref tbg trr 0 sky130_fd_pr__res_high_po w=1 l=368
-vtsense trr 0 0
-btsink tiref 0 i = i(vtsense) * min(1, max(0, v(tiref) / 0.1))
+xtref vdd 0 tiref kaht_iref_ideal
 * its own bias and vocm divider; its supply and ith each read by a 0 V source
 xtbias vdd 0 ten tiref te1 te8 tvbp tvbpc tvbn tvbnc tidac tithb kaht_bias
 xtpnp te1 te8 0 kaht_pnp

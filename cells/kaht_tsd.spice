@@ -87,15 +87,15 @@ xsnd rn hys nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 
 * ---- NMOS pair: outp against r_p -----------------------------------------------------------------------------
 * 1.25 uA tail, a quarter of the vbn unit
 xmnt nts vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 40 um^2 a side for 0.7 mV (1 sigma); weak inversion
+* 40 um^2 a side, 0.54 mV (1 sigma) by the kit's 3.4 mV um; weak inversion
 xmna fa outp nts vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=2.9 ad=2.9 ps=22.9 pd=22.9
 xmnb fb rp nts vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=2.9 ad=2.9 ps=22.9 pd=22.9
 
 * ---- PMOS pair: outn against r_n -----------------------------------------------------------------------------
 * 1.9 uA tail, three quarters of the vbp unit, so that its gm meets the NMOS pair's at the trip
 xmpt pts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* lvt for the source's headroom with the gates at 0.45 V; 180 um^2 a side for 0.8 mV, as the lvt PMOS
-* mismatches about three times as much as the NMOS
+* lvt for the source's headroom with the gates at 0.45 V; 180 um^2 a side, 0.81 mV (1 sigma) by the kit's
+* 10.9 mV um, three times the NMOS's
 xmpa gb outn pts pts sky130_fd_pr__pfet_01v8_lvt w=60 l=3 nf=10 as=8.7 ad=8.7 ps=67.8 pd=67.8
 xmpb ga rn pts pts sky130_fd_pr__pfet_01v8_lvt w=60 l=3 nf=10 as=8.7 ad=8.7 ps=67.8 pd=67.8
 
