@@ -703,3 +703,15 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
 - Fix: none here. function_mc is a statistic row (mean +/- 3 sigma of eight samples a corner) as the plan's
   finding A27 asks of the first issue that sees a sample beyond the bound, and stands in signoff/pending with
   these figures; its three attempts belong to the next issue's work on the function's tail.
+
+## CI ran past 30 minutes with the thermal shutdown
+
+- Seen: CI of 13b6512 took 33 min 43 s on 8 cores (17 min 2 s before the thermal shutdown). The tsd bench ran
+  36 times (four corners and eight samples at each) at about 80 s a run, and the planted fault's four corner
+  runs, two at a time, were the faults stage's tail (281 s).
+- Cause: each tsd run finds the trim code with seven operating points of the whole analog part, about 5 s each
+  (most of them in gmin stepping), before its ramps; the ramps took 60 K each way at 10 K/ms.
+- Fix: ramps of 30 K a setting at 20 K/ms (the trip moves by under 0.1 K), no standby run in the tsd bench
+  (the wake bench holds the standby current with kaht_tsd in place), and tsd_trip_mc on eight samples at ss_hot
+  only. CI of 62399cc then took 30 min 3 s. Trials of ngspice's KLU solver, a larger itl1 and noopiter did
+  not shorten the operating points.
