@@ -113,8 +113,9 @@ sweep-cal: $(LAYOUT) | tools
 	python3 tools/sweep_cal.py --draws $(SWEEP_DRAWS) --out build/sweep --report doc/sweep-cal.md
 
 # The whole bench at every corner in FUNCTION_SAMPLES fixed-seed mismatch samples, outside CI; the function
-# error's spread (mean, sigma, least, greatest, samples within the locked bound) goes to doc/function_mc.md.
-FUNCTION_SAMPLES := 20
+# error's spread (mean, sigma, least, greatest, samples within the locked bound, mean -/+ 3 sigma and a normal
+# fit's share beyond the bound) goes to doc/function_mc.md.
+FUNCTION_SAMPLES := 40
 function-mc: $(SO) $(LAYOUT) | tools
 	python3 tools/function_mc.py run --samples $(FUNCTION_SAMPLES) --jobs $(shell nproc)
 

@@ -37,10 +37,12 @@ def test_error_in_kelvin_at_each_corner(spread):
     lines = kelvin(RUNS, "the test's runs", spread)
     # nominal 1.0% of 300.15 K; samples 0.5 and 1.5%: mean 1.0, sigma 0.7071
     assert cells(lines, "tt, 1.8 V")[2:7] == ["1.000", "1.000", "0.707", "1.500", "2 of 2"]
-    assert cells(lines, "tt, 1.8 V")[7:] == ["3.00", "3.00", "2.12", "1.50 .. 4.50"]
+    # mean + 3 sigma 3.121%; a normal fit's share above 2.32%: 1 - Phi(1.32 / 0.7071) = 3.10%
+    assert cells(lines, "tt, 1.8 V")[7:9] == ["3.121", "3.10"]
+    assert cells(lines, "tt, 1.8 V")[9:] == ["3.00", "3.00", "2.12", "1.50 .. 4.50"]
     # nominal -0.5% of 233.15 K
     assert cells(lines, "ss, 1.62 V")[2] == "-0.500"
-    assert cells(lines, "ss, 1.62 V")[7] == "-1.17"
+    assert cells(lines, "ss, 1.62 V")[9] == "-1.17"
 
 
 def test_sample_outside_the_bound_is_counted(spread):

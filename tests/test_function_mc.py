@@ -36,6 +36,31 @@ def test_bound_is_two_sided():
     assert summary([-2.4, 2.4, -2.3, 2.3], 2.32)["inside"] == 2
 
 
+def test_three_sigma_bounds():
+    spread = summary([1.0, 3.0], 2.32)
+    # mean 2, sample sigma sqrt(2)
+    assert spread["low3"] == pytest.approx(2 - 3 * math.sqrt(2))
+    assert spread["high3"] == pytest.approx(2 + 3 * math.sqrt(2))
+
+
+def test_normal_fit_share_beyond():
+    # mean 2, sigma 1: the share above 2.32 is 1 - Phi(0.32) = 0.37448, below -2.32 is Phi(-4.32) = 7.8e-6
+    spread = summary([1.0, 2.0, 3.0], 2.32)
+    assert spread["sigma"] == pytest.approx(1.0)
+    assert spread["beyond"] == pytest.approx(0.374484 + 7.8e-6, abs=2e-6)
+
+
+def test_normal_fit_of_a_centred_spread():
+    # mean 0, sigma 1, bound 1.96: 5% beyond, half on each side
+    spread = summary([-1.0, 0.0, 1.0], 1.959964)
+    assert spread["beyond"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_equal_samples_have_no_fit():
+    with pytest.raises(SpreadError, match="do not spread"):
+        summary([1.0, 1.0, 1.0], 2.32)
+
+
 def test_one_sample_is_no_spread():
     with pytest.raises(SpreadError):
         summary([1.0], 2.32)

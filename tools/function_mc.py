@@ -27,7 +27,7 @@ LIMITS = ROOT / "signoff" / "kaht.limits.toml"
 OUT = ROOT / "build" / "function_mc"
 REPORT = ROOT / "doc" / "function_mc.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-SAMPLES = 20
+SAMPLES = 40
 BOUND_ROW = "function"
 
 
@@ -37,15 +37,25 @@ class SpreadError(Exception):
 
 # ---- statistics -------------------------------------------------------------------------------------------
 
+def normal_below(x):
+    """The standard normal distribution's share below x."""
+    return 0.5 * math.erfc(-x / math.sqrt(2))
+
+
 def summary(values, bound):
-    """Mean, sample sigma, least, greatest and the share of values within +/- bound."""
+    """Mean, sample sigma, least, greatest, the count within +/- bound, mean -/+ 3 sigma, and the share of a
+    normal fit to the values that lies beyond +/- bound."""
     if len(values) < 2:
         raise SpreadError(f"{len(values)} samples: a spread needs two or more")
     if any(not math.isfinite(value) for value in values):
         raise SpreadError("a sample is not a finite number")
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    if sigma == 0:
+        raise SpreadError("the samples do not spread: a normal fit needs a sigma above zero")
     inside = sum(abs(value) <= bound for value in values)
-    return {"mean": statistics.fmean(values), "sigma": statistics.stdev(values), "least": min(values),
-            "greatest": max(values), "inside": inside, "count": len(values)}
+    beyond = normal_below((-bound - mean) / sigma) + normal_below((mean - bound) / sigma)
+    return {"mean": mean, "sigma": sigma, "least": min(values), "greatest": max(values), "inside": inside,
+            "count": len(values), "low3": mean - 3 * sigma, "high3": mean + 3 * sigma, "beyond": beyond}
 
 
 def kelvin(percent, temp_c):
@@ -104,7 +114,8 @@ def report(out=OUT):
         spread = summary(samples, bound)
         temp = temps[corner]
         rows.append(f"| {corner} | {temp:.0f} | {nominal:.3f} | {spread['mean']:.3f} | {spread['sigma']:.3f} | "
-                    f"{spread['least']:.3f} | {spread['greatest']:.3f} | {spread['inside']} of {spread['count']} |")
+                    f"{spread['least']:.3f} | {spread['greatest']:.3f} | {spread['inside']} of {spread['count']} | "
+                    f"{spread['low3']:.3f} .. {spread['high3']:.3f} | {100 * spread['beyond']:.2f} |")
         kelvin_rows.append(f"| {corner} | {temp:.0f} | {kelvin(nominal, temp):.2f} | {kelvin(spread['mean'], temp):.2f} | "
                            f"{kelvin(spread['sigma'], temp):.2f} | {kelvin(spread['least'], temp):.2f} | "
                            f"{kelvin(spread['greatest'], temp):.2f} |")
@@ -123,9 +134,12 @@ def report(out=OUT):
         f"netlist is the {netlist}. The bound is the locked function row's +/-{bound:g}%.", "",
         "## 1. Function error", "",
         "The table gives the nominal run beside the samples' mean, sigma, least and greatest values, in percent "
-        "of the ideal output, and the samples within the bound.", "",
-        "| Corner | Temperature (C) | Nominal (%) | Mean (%) | Sigma (%) | Least (%) | Greatest (%) | Within bound |",
-        "|---|---|---|---|---|---|---|---|", *rows, "",
+        "of the ideal output, the samples within the bound, mean -/+ 3 sigma, and the share of a normal "
+        "distribution of the samples' mean and sigma that lies beyond the bound (a yield estimate, which the "
+        "count of samples within is not).", "",
+        "| Corner | Temperature (C) | Nominal (%) | Mean (%) | Sigma (%) | Least (%) | Greatest (%) | Within bound | "
+        "Mean -/+ 3 sigma (%) | Normal fit beyond (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|", *rows, "",
         "## 2. Temperature error", "",
         "The same runs as a temperature error, err_pct / 100 x (T + 273.15), for a reading that takes the ideal "
         "slope.", "",
