@@ -72,19 +72,67 @@ rc c 0 1e10
 set num_threads=1
 
 * ---- trim code ---------------------------------------------------------------------------------------------
-* the controller's search: inputs shorted, half-step cell on, each bit from b5 down kept while outp > outn
+* The controller's search ends on the largest code whose outp > outn with the inputs shorted and the half-step
+* cell on, which on a monotone DAC is the code found here: a line through codes 16 and 48, then single steps
+* from its crossing until the sign changes. The code pins are altered in place (pins.spice), since a reset
+* parses the whole netlist again.
 alterparam calon=1
 alterparam halfon=1
+alterparam code = 16
+reset
+set try = 16
+set n = 0
+set step = 0
+set done = 0
 set found = 0
-foreach weight 32 16 8 4 2 1
-  let trial = $found + $weight
-  alterparam code = $&trial
-  reset
-  op
-  let trial = $found + $weight
-  if v(outp) > v(outn)
-    set found = "$&trial"
+while $done = 0
+  if $n > 0
+    set weight = 32
+    foreach bit 5 4 3 2 1 0
+      let level = 2 * vh * (floor($try / $weight) - 2 * floor($try / (2 * $weight)))
+      alter vpb$bit dc = $&level
+      let half = $weight / 2
+      set weight = "$&half"
+    end
   end
+  op
+  let diff = v(outp) - v(outn)
+  let above = $try + 1
+  let below = $try - 1
+  if $n = 0
+    set d16 = "$&diff"
+    set try = 48
+  else
+    if $n = 1
+      let cross = floor(16 + 32 * $d16 / ($d16 - diff))
+      if cross < 0
+        let cross = 0
+      end
+      if cross > 63
+        let cross = 63
+      end
+      set try = "$&cross"
+    else
+      if diff > 0
+        set found = $try
+        if $step < 0 | $try = 63
+          set done = 1
+        else
+          set step = 1
+          set try = "$&above"
+        end
+      else
+        if $step > 0 | $try = 0
+          set done = 1
+        else
+          set step = -1
+          set try = "$&below"
+        end
+      end
+    end
+  end
+  let next = $n + 1
+  set n = "$&next"
 end
 
 * ---- sensor output -----------------------------------------------------------------------------------------
