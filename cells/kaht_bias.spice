@@ -5,12 +5,12 @@
 .subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith
 
 * ---- master diode ------------------------------------------------------------------------------------------
-* Four units of the sources' own size on vbs, so that every L = 20 copy is set by matched long devices at the
-* master's VSD. The units are interleaved with the sources in layout. The cascode has the sources' density.
-xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmmu4 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+* Eight units of W 23.65, L 20 on vbs, 3784 um^2 of gate with the threshold copy's 2838 for its ratio's
+* sigma. L = 20 is the top of the kit model's longest bin, and a lower W/L would lower the iref pin.
+xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmmu4 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmmc irefi vbpc vm0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
 * diode tie: 3 kOhm that no current crosses, a filter on iref's noise with the units' gate capacitance
 xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
@@ -18,10 +18,10 @@ xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
 * its NMOS copy pulls vbp low, so the plain copies xmn and xmv turn on first and no branch waits on itself.
 
 * ---- feed to the L = 2 diode -------------------------------------------------------------------------------
-* One L = 20 unit, uncascoded, into an NMOS diode. Its VSD is about 1 V against the master's 0.3 V, so the
-* L = 2 family runs 2% above a quarter of iref (2.55 uA at tt). The NMOS pair is long for matching, and its
-* copy stays saturated with its drain at vbp (0.33 V at ss_cold).
-xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+* Two emitter-sized units, uncascoded, into an NMOS diode. Their VSD is about 1 V against the master's 0.3 V,
+* so the L = 2 family runs 3% above a quarter of iref (2.59 uA at tt). A feed at L = 8 ran 12-16% high. The
+* NMOS pair is long for matching, and its copy stays saturated with its drain at vbp (0.33 V at ss_cold).
+xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
 xnfc vbpi nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
 
@@ -50,30 +50,30 @@ xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 p
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
-* Four units a source, for I(e1)/I(e8) within 0.75% at 3 sigma. L = 20 is the top of the kit model's longest
-* bin; the area it adds is what the threshold copy's matching needs.
-xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmidu1 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmidu2 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmidu3 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmidu4 vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+* Eight units of W 17.75, L 15 a source, the master's W/L at 2130 um^2, for I(e1)/I(e8) within 0.75% in every
+* sample. At L = 14 the ratio's mean + 3 sigma reached 0.70% at ss_cold.
+xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+* idac needs no close match to iref: two units at L = 7.5 carry 1-2% above it at every corner
+xmid vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=94.6 l=10 nf=4 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * ---- threshold copy ----------------------------------------------------------------------------------------
-* Three units, 7.5 uA. Its ratio to iref has a sigma of 0.12 to 0.17% against the master's four units.
-xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+* Six master units, 7.5 uA
+xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
-* dummies at the row's ends
-xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
-xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.24 ad=6.24 ps=48.7 pd=48.7
+* dummies at the ends of the master's rows
+xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * cascodes
 xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6
