@@ -5,8 +5,8 @@
 .subckt kaht_bias vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith
 
 * ---- master diode ------------------------------------------------------------------------------------------
-* Eight units of W 23.65, L 20 on vbs, 3784 um^2 of gate with the threshold copy's 2838 for its ratio's
-* sigma. L = 20 is the top of the kit model's longest bin, and a lower W/L would lower the iref pin.
+* Four units of W 47.3, L 20 on vbs, which with the threshold copy's three set that ratio's sigma. L = 20 is
+* the top of the kit model's longest bin, and a lower W/L would lower the iref pin.
 xmmu1 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmmu2 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmmu3 vm0 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
@@ -18,8 +18,8 @@ xrtie irefi vbs vss sky130_fd_pr__res_high_po w=0.35 l=2
 * its NMOS copy pulls vbp low, so the plain copies xmn and xmv turn on first and no branch waits on itself.
 
 * ---- feed to the L = 2 diode -------------------------------------------------------------------------------
-* Two emitter-sized units, uncascoded, into an NMOS diode. Their VSD is about 1 V against the master's 0.3 V,
-* so the L = 2 family runs 3% above a quarter of iref (2.59 uA at tt). A feed at L = 8 ran 12-16% high. The
+* One master unit, uncascoded, into an NMOS diode. Its VSD is about 1 V against the master's 0.3 V, so the
+* L = 2 family runs 2.5% above a quarter of iref (2.56 uA at tt). At L = 8 it would run 12-16% above. The
 * NMOS pair is long for matching, and its copy stays saturated with its drain at vbp (0.33 V at ss_cold).
 xmfu nfd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6
@@ -50,8 +50,8 @@ xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 p
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
-* Eight units of W 17.75, L 15 a source, the master's W/L at 2130 um^2, for I(e1)/I(e8) within 0.75% in every
-* sample. At L = 14 the ratio's mean + 3 sigma reached 0.70% at ss_cold.
+* Four units a source at the master's W/L and L = 15, 2130 um^2, for I(e1)/I(e8) within 0.75% in every
+* sample (sigma 0.21% at ss_cold over 200 samples). They carry iref within 1%.
 xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
 xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
 xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
@@ -60,20 +60,26 @@ xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 
 xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
 xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
 xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-* idac needs no close match to iref: two units at L = 7.5 carry 1-2% above it at every corner
+* idac needs no close match to iref: one device at the master's W/L and L = 10 carries it within 0.3%
 xmid vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=94.6 l=10 nf=4 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * ---- threshold copy ----------------------------------------------------------------------------------------
-* Six master units, 7.5 uA
+* Three master units, 7.5 uA. Eight and six units of half the width gave the ratio a sigma 10% larger.
 xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
-* dummies at the ends of the master's rows
-xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
-xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
-xmdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
-xmdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=5 as=6.86 ad=6.86 ps=47.9 pd=47.9
+* dummies at the rows' ends, of each row's finger width
+xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xmdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xmdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
+xmdum5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum10 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * cascodes
 xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6

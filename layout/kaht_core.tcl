@@ -325,13 +325,30 @@ proc draw_kaht_rfb {} {
 # ---- kaht_bias -------------------------------------------------------------------------------------------------
 
 namespace eval bias {
-    variable row          {dummy m a b c t c b a m t m a b c t c b a m f dummy}
-    variable unit         {pfet_01v8 23.65 20 2}
-    variable gap          1.5     ;# cell to cell: PMOS n-wells 1.27 apart at least
+    variable rows {
+        {d a b b a d}
+        {d t m c d}
+        {d m t m d}
+        {d f m t d}
+        {d b a a b d}
+    }
+    variable gap          0.4     ;# unit to unit in a row
+    variable dummy_l      1
+    variable ring_margin  1.0     ;# the units' boxes to the guard ring's centre line
+    variable well_edge    0.265   ;# the n-well beyond the ring's centre line
+    variable well_gap     1.5     ;# the array's n-well to the device row: PMOS n-wells 1.27 apart at least
+    variable row_track    1.0     ;# metal2 track pitch over a row's diffusion, the first 1.0 above it
+    variable spine        0.8     ;# metal4 spine pitch
+    variable spines       {vdd vbs vm0 vth vid nfd ve1 ve8}
+    variable spine_x0     2.0     ;# the first spine, clear of every row's columns and gate contacts
+    variable tap_gap      1.2     ;# row to row, with an n-tap line between them for the latch-up rule
+    variable gap_cells    1.5     ;# cell to cell in the device row
     variable ring_inset   0.265   ;# the generator's guard ring centre line inside the cell's box
     variable column_space 0.29    ;# finger pitch less l
     variable gate_rise    {p 0.515 n 0.51}    ;# gate contact above the ring's centre line
     variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
+    variable unit_gate    0.18    ;# an unguarded unit's gate contact above its box's lower edge
+    variable unit_diff    0.5     ;# its diffusion's lower edge above it
     variable ring_via     0.42    ;# via onto the ring's metal1, in from the cell's left edge
     variable head         1.0     ;# resistor head's centre beyond l / 2
     variable head_end     2.08    ;# resistor's end beyond l / 2
@@ -339,27 +356,28 @@ namespace eval bias {
     variable track        0.8     ;# metal3 track pitch
     variable track_width  0.4
     variable first_track  1.2     ;# row bottom to the first track's centre line
-    variable resistor_gap 1.5     ;# last track to the resistors' centre line
+    variable resistor_gap 1.5     ;# last track to the first resistor line's centre line
+    variable resistor_row 2.5     ;# resistor line to line
     variable clearance    0.6     ;# a resistor head's stub to any stub from the row
     variable ports        {vdd vss en iref e1 e8 vbp vbpc vbn vbnc idac ith}
     variable names        {vbs irefi nfd}   ;# inner nets the layout test reads
 }
 
-# Source units by their letter in the row as {drain gate source}. The master (m), e1 (a), e8 (b), idac (c) and
-# the threshold copy (t) are mirrored about the row's tenth matched unit, so all five share one centroid; the
-# feed (f) closes the row.
-set bias::sources {
-    m     {vm0 vbs vdd}
-    a     {ve1 vbs vdd}
-    b     {ve8 vbs vdd}
-    c     {vid vbs vdd}
-    t     {vth vbs vdd}
-    f     {nfd vbs vdd}
-    dummy {vdd vdd vdd}
+# Array units by their letter as {device w l nf drain}, w a finger's width. The master (m) and the threshold
+# copy (t) sit on the centroid of the three middle rows, e1 (a) and e8 (b) on the same centroid across the
+# outer rows, idac (c) and the feed (f) in the middle rows' free corners. The dummies (d) at each row's ends
+# take the row's finger width.
+set bias::units {
+    m {pfet_01v8 23.65 20 2 vm0}
+    t {pfet_01v8 23.65 20 2 vth}
+    f {pfet_01v8 23.65 20 2 nfd}
+    c {pfet_01v8 23.65 10 4 vid}
+    a {pfet_01v8 17.75 15 2 ve1}
+    b {pfet_01v8 17.75 15 2 ve8}
 }
 
-# Devices beside the source row as {name device w l nf drain gate source}, named as in cells/kaht_bias.spice,
-# w a finger's width. With two fingers the drain is the middle column.
+# Devices in the row under the array as {name device w l nf drain gate source}, named as in
+# cells/kaht_bias.spice, w a finger's width. With two fingers the drain is the middle column.
 set bias::devices {
     {xmmc   pfet_01v8_lvt 8   0.5 2 irefi vbpc  vm0}
     {xme1c  pfet_01v8_lvt 8   0.5 2 e1    vbpc  ve1}
@@ -388,12 +406,10 @@ set bias::devices {
     {xnpc   nfet_01v8     2   4   1 vbpc  vbn   vss}
 }
 
-# Resistors under the tracks, heads left and right, as {name l end end}
+# Resistors under the tracks in lines, heads left and right, as {name l end end}
 set bias::resistors {
-    {xrtie  2   irefi vbs}
-    {xrtiep 2   vbpi  vbp}
-    {xrnc   100 rnc1  vss}
-    {xrpc   120 vdd   rpc1}
+    {{xrpc   120 vdd   rpc1}}
+    {{xrnc   100 rnc1  vss} {xrtiep 2   vbpi  vbp} {xrtie  2   irefi vbs}}
 }
 
 proc bias::grid {value} {
@@ -430,9 +446,49 @@ proc bias::via2 {x y} {
     sky130::via2_draw
 }
 
+# via3 with a metal3 pad of the layer's least area
+proc bias::via3 {x y} {
+    paint_box metal3 [expr {$x - 0.275}] [expr {$y - 0.275}] [expr {$x + 0.275}] [expr {$y + 0.275}]
+    set_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# An n-tap line on locali from x0 to x1, its contacts 0.3 in from either end
+proc bias::tap {x0 x1 y} {
+    set_box $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    paint locali
+    paint nsd
+    set_box [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    paint nsc
+}
+
+# An array unit without a guard ring, gate contacts at the bottom, centred on x with its box's lower edge at y.
+# Its columns as {net x}, its gates' x, its diffusion's lower edge, its gate contacts' y and its box.
+proc bias::unit {device w l nf drain x y} {
+    variable column_space
+    variable unit_gate
+    variable unit_diff
+    set cell [cell $device w $w l $l nf $nf guard 0 topc 0 botc 1]
+    lassign [extent $cell] left bottom right top
+    load kaht_bias
+    getcell $cell child 0 0 parent [um $x] [um [expr {$y - $bottom}]]
+
+    set pitch [expr {$l + $column_space}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [list [expr {$k % 2 ? $drain : "vdd"}] [grid [expr {$x + ($k - $nf / 2.0) * $pitch}]]]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [grid [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]]
+    }
+    set box [list [expr {$x + $left}] $y [expr {$x + $right}] [expr {$y + $top - $bottom}]]
+    return [list $columns $gates [expr {$y + $unit_diff}] [expr {$y + $unit_gate}] $box]
+}
+
 # A transistor with its guard ring, gate contacts at the bottom and the ring contacted there, its box's lower
 # left corner at (x, 0). Its terminals as {net x y}, each a via1 from which a stub goes down to the tracks, and
-# its right edge.
+# its box's right edge and height.
 proc bias::fet {device w l nf drain gate source x} {
     variable ring_inset
     variable column_space
@@ -462,7 +518,7 @@ proc bias::fet {device w l nf drain gate source x} {
     foreach terminal $terminals {
         via1 {*}[lrange $terminal 1 2]
     }
-    return [list $terminals [expr {$centre + $half}]]
+    return [list $terminals [expr {$centre + $half}] [expr {$top - $bottom}]]
 }
 
 # 1 if no x in the list lies within distance of value
@@ -473,52 +529,193 @@ proc bias::clear {xs value distance} {
     return 1
 }
 
+# The unit array from its lowest row up, its lower edge at y, centred on x = 0. Each row's nets run on metal2
+# tracks over its diffusion and its gates on one metal2 line; metal4 spines join them and go down to the
+# channel. Returns the spines as {net x top} and the array's box.
+proc bias::array {y} {
+    namespace upvar ::bias rows rows units units gap gap dummy_l dummy_l row_track row_track spine spine \
+        spines spines spine_x0 spine_x0 tap_gap tap_gap
+    set box {1e9 1e9 -1e9 -1e9}
+    set spine_x [dict create]
+    set index 0
+    foreach net $spines {
+        dict set spine_x $net [grid [expr {$spine_x0 + $index * $spine}]]
+        incr index
+    }
+    set vias [dict create]
+
+    # column pitch from the widest unit of each finger width, so that rows of one width share their columns
+    foreach {letter unit} $units {
+        lassign $unit device w l nf
+        lassign [extent [cell $device w $w l $l nf $nf guard 0 topc 0 botc 1]] left bottom right top
+        set width [expr {$right - $left}]
+        if {![info exists pitch($w)] || $pitch($w) < $width + $gap} {set pitch($w) [expr {$width + $gap}]}
+        set height($w) [expr {$top - $bottom}]
+    }
+
+    foreach row [lreverse $rows] {
+        set matched [lrange $row 1 end-1]
+        set w [tcl::mathfunc::max {*}[lmap letter $matched {lindex [dict get $units $letter] 1}]]
+        set columns {}
+        set gates {}
+        set count [llength $matched]
+        set index 0
+        foreach letter $matched {
+            lassign [dict get $units $letter] device finger l nf drain
+            set x [grid [expr {($index - ($count - 1) / 2.0) * $pitch($w)}]]
+            lassign [unit $device $finger $l $nf $drain $x $y] found gate_xs diff gate_y
+            lappend columns {*}$found
+            lappend gates {*}$gate_xs
+            incr index
+        }
+        set low  [lindex [lindex $columns 0] 1]
+        set high [lindex [lindex $columns end] 1]
+
+        # dummies, their gates on the vdd track
+        set dummy [cell pfet_01v8 w $w l $dummy_l nf 1 guard 0 topc 0 botc 1]
+        lassign [extent $dummy] left bottom right top
+        set reach [expr {($count - 1) / 2.0 * $pitch($w) + $pitch($w) / 2.0 + ($right - $left) / 2.0}]
+        set dummy_gates {}
+        foreach side {-1 1} {
+            lassign [unit pfet_01v8 $w $dummy_l 1 vdd [grid [expr {$side * $reach}]] $y] found gate_xs
+            lappend columns {*}$found
+            lappend dummy_gates {*}$gate_xs
+        }
+
+        # tracks: vdd first, then the drains as met from the left
+        set nets {vdd}
+        foreach column $columns {
+            if {[lsearch $nets [lindex $column 0]] < 0} {lappend nets [lindex $column 0]}
+        }
+        set track_y [dict create]
+        set index 0
+        foreach net $nets {
+            dict set track_y $net [grid [expr {$diff + $row_track * ($index + 1)}]]
+            incr index
+        }
+        dict set track_y vbs $gate_y
+        set outer [lmap column $columns {lindex $column 1}]
+        dict for {net ty} $track_y {
+            if {$net eq "vdd"} {
+                set x0 [tcl::mathfunc::min {*}$outer]
+                set x1 [tcl::mathfunc::max {*}$outer]
+            } else {
+                set x0 [expr {min($low, [dict get $spine_x $net])}]
+                set x1 [expr {max($high, [dict get $spine_x $net])}]
+            }
+            paint_box metal2 [expr {$x0 - 0.2}] [expr {$ty - 0.15}] [expr {$x1 + 0.2}] [expr {$ty + 0.15}]
+            via2 [dict get $spine_x $net] $ty
+            dict lappend vias $net $ty
+        }
+        foreach column $columns {
+            lassign $column net x
+            via1 $x [dict get $track_y $net]
+        }
+        foreach x $gates {
+            via1 $x $gate_y
+        }
+        foreach x $dummy_gates {
+            via1 $x $gate_y
+            paint_box metal2 [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] [dict get $track_y vdd]
+        }
+
+        set row_low  [expr {-$reach - ($right - $left) / 2.0}]
+        set row_high [expr {-$row_low}]
+        set box [list [expr {min([lindex $box 0], $row_low)}] [expr {min([lindex $box 1], $y)}] \
+            [expr {max([lindex $box 2], $row_high)}] [expr {$y + $height($w)}]]
+        lappend tap_ys [expr {$y + $height($w) + $tap_gap / 2.0}]
+        set y [grid [expr {$y + $height($w) + $tap_gap}]]
+    }
+
+    # via3 onto each spine at every track of its net
+    set found {}
+    foreach net $spines {
+        set x [dict get $spine_x $net]
+        foreach ty [dict get $vias $net] {
+            via3 $x $ty
+        }
+        lappend found [list $net $x [tcl::mathfunc::max {*}[dict get $vias $net]]]
+    }
+    return [list $found $box [lrange $tap_ys 0 end-1]]
+}
+
 proc draw_kaht_bias {} {
-    namespace upvar bias row row unit unit sources sources devices devices resistors resistors gap gap \
-        stub stub track track track_width track_width first_track first_track resistor_gap resistor_gap \
-        clearance clearance head head head_end head_end ports ports names names
+    namespace upvar bias devices devices resistors resistors gap_cells gap_cells ring_margin ring_margin \
+        well_edge well_edge well_gap well_gap stub stub track track track_width track_width \
+        first_track first_track resistor_gap resistor_gap resistor_row resistor_row clearance clearance \
+        head head head_end head_end ports ports names names
     load kaht_bias
     box values 0 0 0 0
 
-    # source row, then the devices beside it
-    set terminals {}
-    set x 0
-    foreach letter $row {
-        lassign [bias::fet {*}$unit {*}[dict get $sources $letter] $x] found right
-        lappend terminals {*}$found
-        set x [expr {$right + $gap}]
+    # the array over the device row, in one n-well inside one guard ring
+    set row_top 0
+    foreach device $devices {
+        lassign $device name type w l nf
+        lassign [bias::extent [bias::cell $type w $w l $l nf $nf guard 1 topc 0 botc 1 viagb 100]] left bottom right top
+        set row_top [expr {max($row_top, $top - $bottom)}]
     }
+    set inset [expr {$ring_margin + $well_edge}]
+    lassign [bias::array [expr {$row_top + $well_gap + $inset}]] spines box tap_ys
+    lassign $box x0 y0 x1 y1
+    set_box [expr {$x0 - $ring_margin}] [expr {$y0 - $ring_margin}] [expr {$x1 + $ring_margin}] \
+        [expr {$y1 + $ring_margin}]
+    sky130::nwell_draw
+    foreach y $tap_ys {
+        bias::tap [expr {$x0 - $ring_margin}] [expr {$x1 + $ring_margin}] $y
+    }
+
+    # the ring's contact onto the vdd spine
+    set ring_y [expr {$y0 - $ring_margin}]
+    set vdd_x [lindex [lsearch -inline -index 0 $spines vdd] 1]
+    paint_box locali [expr {$vdd_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$ring_y + 0.2}]
+    set_box [expr {$vdd_x - 0.085}] [expr {$ring_y - 0.085}] [expr {$vdd_x + 0.085}] [expr {$ring_y + 0.085}]
+    sky130::mcon_draw
+    bias::via1 $vdd_x $ring_y
+    bias::via2 $vdd_x $ring_y
+    bias::via3 $vdd_x $ring_y
+
+    # the device row from the array's left edge
+    set terminals {}
+    set x [expr {$x0 - $inset}]
     foreach device $devices {
         lassign [bias::fet {*}[lrange $device 1 end] $x] found right
         lappend terminals {*}$found
-        set x [expr {$right + $gap}]
+        set x [expr {$right + $gap_cells}]
     }
-    set row_end [expr {$x - $gap}]
+    set right_end [expr {max($x - $gap_cells, $x1 + $inset)}]
+    set spine_xs [lmap entry $spines {lindex $entry 1}]
 
-    # Resistors in one line ending under the row's right end, each moved left until both its heads' stubs
-    # clear every stub from the row
+    # Resistors in lines ending under the right end, each moved left until both its heads' stubs clear every
+    # stub from the row and every head of the lines above
     set row_xs [lmap terminal $terminals {lindex $terminal 1}]
     set heads {}
     set placed {}
-    set x $row_end
-    foreach resistor [lreverse $resistors] {
-        lassign $resistor name l end_a end_b
-        set cell [bias::cell res_high_po_0p35 w 0.35 l $l nx 1 guard 0]
-        set reach [expr {$l / 2.0 + $head}]
-        set half  [expr {$l / 2.0 + $head_end}]
-        set centre [bias::grid [expr {$x - $half}]]
-        while {![bias::clear $row_xs [expr {$centre - $reach}] $clearance] || \
-               ![bias::clear $row_xs [expr {$centre + $reach}] $clearance]} {
-            set centre [bias::grid [expr {$centre - 0.25}]]
+    set line 0
+    foreach resistor_line $resistors {
+        set x $right_end
+        set line_heads {}
+        foreach resistor $resistor_line {
+            lassign $resistor name l end_a end_b
+            set cell [bias::cell res_high_po_0p35 w 0.35 l $l nx 1 guard 0]
+            set reach [expr {$l / 2.0 + $head}]
+            set half  [expr {$l / 2.0 + $head_end}]
+            set centre [bias::grid [expr {$x - $half}]]
+            set taken [concat $row_xs $spine_xs [lmap entry $heads {lindex $entry 1}]]
+            while {![bias::clear $taken [expr {$centre - $reach}] $clearance] || \
+                   ![bias::clear $taken [expr {$centre + $reach}] $clearance]} {
+                set centre [bias::grid [expr {$centre - 0.25}]]
+            }
+            lappend placed [list $cell $centre $line]
+            lappend line_heads [list $end_a [expr {$centre - $reach}] $line] [list $end_b [expr {$centre + $reach}] $line]
+            set x [expr {$centre - $half - 2 * $gap_cells}]
         }
-        lappend placed [list $cell $centre]
-        lappend heads [list $end_a [expr {$centre - $reach}]] [list $end_b [expr {$centre + $reach}]]
-        set x [expr {$centre - $half - 2 * $gap}]
+        lappend heads {*}$line_heads
+        incr line
     }
 
     # Nets on tracks, from the left: each on the first track where its span and a margin overlap no other
     set spans [dict create]
-    foreach terminal [concat $terminals $heads] {
+    foreach terminal [concat $terminals $heads $spines] {
         lassign $terminal net x
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
@@ -544,12 +741,21 @@ proc draw_kaht_bias {} {
 
     # resistors
     foreach resistor $placed {
-        lassign $resistor cell centre
-        getcell $cell 90 child 0 0 parent [um $centre] [um $resistor_y]
+        lassign $resistor cell centre line
+        getcell $cell 90 child 0 0 parent [um $centre] [um [expr {$resistor_y - $line * $resistor_row}]]
     }
     foreach head $heads {
-        bias::via1 [lindex $head 1] $resistor_y
-        lappend terminals [list {*}$head $resistor_y]
+        lassign $head net x line
+        set y [expr {$resistor_y - $line * $resistor_row}]
+        bias::via1 $x $y
+        lappend terminals [list $net $x $y]
+    }
+
+    # spines down to their tracks
+    foreach entry $spines {
+        lassign $entry net x top
+        paint_box metal4 [expr {$x - 0.165}] [expr {$track_y($net) - 0.165}] [expr {$x + 0.165}] [expr {$top + 0.165}]
+        bias::via3 $x $track_y($net)
     }
 
     # Stubs down (or up) to the tracks. Stubs of one net closer than 0.6 um share one metal2 pad and via2,

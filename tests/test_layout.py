@@ -25,10 +25,12 @@ TOLERANCE_UM = 0.005
 PNP_PITCH_UM = 6.44
 RING         = {(dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)} - {(0, 0)}
 CHAINS       = {"A": ("sp", "vip", "outn"), "B": ("sn", "vin", "outp")}
-SOURCE_ROW   = "D M A B C T C B A M T M A B C T C B A M F D"
+SOURCE_ROWS  = ("D A B B A D", "D T M C D", "D M T M D", "D F M T D", "D B A A B D")
+UNIT_FINGERS = {"D": 1, "A": 2, "B": 2, "M": 2, "T": 2, "F": 2, "C": 4}
 SOURCES      = {"M": "irefi", "A": "e1", "B": "e8", "C": "idac", "T": "ith"}
 FEED         = {"F": "nfd"}
 SOURCE_GATE  = "vbs"
+MATCHED      = (("A", "B"), ("M", "T"))
 
 DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
                       r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
@@ -191,8 +193,8 @@ def source_letters(devices):
 
 
 def bias_misses(devices, unit_um):
-    """What the source row breaks of the rules: the interleave of SOURCE_ROW between dummies along one row, and the
-    units of the master (M), e1 (A), e8 (B), idac (C) and the threshold copy (T) on one centroid."""
+    """What the source array breaks of the rules: the units of SOURCE_ROWS, top row first, each row between its
+    dummies, and e1 (A) with e8 (B), the master (M) with the threshold copy (T), on one centroid in x and y."""
     found = []
     letters = source_letters(devices)
     for inner, shared in letters.items():
@@ -213,23 +215,35 @@ def bias_misses(devices, unit_um):
     if found:
         return found
 
-    units = SOURCE_ROW.split()
-    if not fingers or len(fingers) % len(units):
-        return [f"{len(fingers)} source fingers make no row of {len(units)} units"]
-    fingers.sort(key=lambda finger: finger[1].x)
-    if max(device.y for _, device in fingers) - min(device.y for _, device in fingers) > TOLERANCE_UM / unit_um:
-        found.append("the source units are not in one row")
+    # rows from the top, by the fingers' y
+    rows = []
+    for finger in sorted(fingers, key=lambda finger: -finger[1].y):
+        if rows and rows[-1][0][1].y - finger[1].y <= TOLERANCE_UM / unit_um:
+            rows[-1].append(finger)
+        else:
+            rows.append([finger])
+    if len(rows) != len(SOURCE_ROWS):
+        return [f"the source fingers lie in {len(rows)} rows, not {len(SOURCE_ROWS)}"]
 
-    per_unit = len(fingers) // len(units)
-    for position, expected in enumerate(units):
-        group = fingers[position * per_unit:(position + 1) * per_unit]
-        kinds = {letter for letter, _ in group}
-        x = group[0][1].x * unit_um
-        if len(kinds) > 1:
-            found.append(f"source unit {position} at x = {x:.3f} um has fingers on {', '.join(sorted(kinds))}")
-        elif kinds != {expected}:
-            found.append(f"source unit {position} at x = {x:.3f} um is {kinds.pop()}, "
-                         f"where the interleave puts {expected}")
+    for number, (row, expected) in enumerate(zip(rows, SOURCE_ROWS)):
+        units = expected.split()
+        sizes = [UNIT_FINGERS[letter] for letter in units]
+        if len(row) != sum(sizes):
+            found.append(f"row {number}: {len(row)} source fingers make no row of {' '.join(units)}")
+            continue
+        row.sort(key=lambda finger: finger[1].x)
+        first = 0
+        for position, (letter, size) in enumerate(zip(units, sizes)):
+            group = row[first:first + size]
+            first += size
+            kinds = {kind for kind, _ in group}
+            x, y = group[0][1].x * unit_um, group[0][1].y * unit_um
+            if len(kinds) > 1:
+                found.append(f"source unit {position} of row {number} at ({x:.3f}, {y:.3f}) um has fingers on "
+                             f"{', '.join(sorted(kinds))}")
+            elif kinds != {letter}:
+                found.append(f"source unit {position} of row {number} at ({x:.3f}, {y:.3f}) um is {kinds.pop()}, "
+                             f"where the interleave puts {letter}")
 
     # Each finger weighs its gate area.
     centroids = {}
@@ -239,9 +253,15 @@ def bias_misses(devices, unit_um):
             found.append(f"no source units on {name}")
             continue
         area = sum(device.params["w"] * device.params["l"] for device in group)
-        centroids[name] = sum(device.x * device.params["w"] * device.params["l"] for device in group) / area * unit_um
-    if centroids and max(centroids.values()) - min(centroids.values()) > TOLERANCE_UM:
-        found.append("source centroids at x = " + ", ".join(f"{x:.4f} um ({name})" for name, x in centroids.items()))
+        centroids[letter] = tuple(sum(getattr(device, axis) * device.params["w"] * device.params["l"]
+                                      for device in group) / area * unit_um for axis in ("x", "y"))
+    for pair in MATCHED:
+        if not all(letter in centroids for letter in pair):
+            continue
+        (x0, y0), (x1, y1) = (centroids[letter] for letter in pair)
+        if abs(x0 - x1) > TOLERANCE_UM or abs(y0 - y1) > TOLERANCE_UM:
+            found.append(f"source centroids of {SOURCES[pair[0]]} at ({x0:.4f}, {y0:.4f}) um and "
+                         f"{SOURCES[pair[1]]} at ({x1:.4f}, {y1:.4f}) um")
     return found
 
 
@@ -423,24 +443,25 @@ def test_swapped_sources_are_caught():
 
 
 def test_threshold_unit_off_centre_is_caught():
-    """The centre's threshold unit and the master unit beside it change places: both centroids leave the row's."""
+    """The centre's threshold unit and the master unit right of it change places: the two centroids part."""
     text = case("bias_good.ext.txt")
-    for x in ("60946", "64004", "67696", "70754"):
-        line = next(line for line in text.splitlines() if line.startswith(f"device msubckt sky130_fd_pr__pfet_01v8 {x} "))
-        swapped = line.replace("a_9946_220#", "@").replace("a_36946_220#", "a_9946_220#").replace("@", "a_36946_220#")
+    for x in ("-4029", "29", "4413", "8471"):
+        line = next(line for line in text.splitlines()
+                    if line.startswith(f"device msubckt sky130_fd_pr__pfet_01v8 {x} 11705 "))
+        swapped = line.replace("a_n9366_220#", "@").replace("a_n13166_220#", "a_n9366_220#").replace("@", "a_n13166_220#")
         text = text.replace(line, swapped)
-    assert text != case("bias_good.ext.txt"), "the master and threshold units at the centre were not found"
+    assert text != case("bias_good.ext.txt"), "the threshold and master units at the centre were not found"
     found = bias_case(text)
     assert sum("where the interleave puts" in line for line in found) == 2
-    assert any(line.startswith("source centroids") and "(ith)" in line for line in found)
+    assert any(line.startswith("source centroids of irefi") and "ith at" in line for line in found)
 
 
 def test_missing_dummy_is_caught():
     text = case("bias_good.ext.txt")
-    dummy = "device msubckt sky130_fd_pr__pfet_01v8 196 220 197 221 "
+    dummy = "device msubckt sky130_fd_pr__pfet_01v8 -12946 21969 "
     dropped = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(dummy))
-    assert dropped != text, "the left dummy's first finger was not found to drop"
-    assert bias_case(dropped) == ["43 source fingers make no row of 22 units"]
+    assert dropped != text, "the top row's left dummy was not found to drop"
+    assert bias_case(dropped) == ["row 0: 9 source fingers make no row of D A B B A D"]
 
 
 def test_cascode_on_the_wrong_port_is_caught():
@@ -453,9 +474,9 @@ def test_cascode_on_the_wrong_port_is_caught():
 
 def test_shorted_sources_are_caught():
     """Both cascodes of e1 and e8 on one inner net: the sources are shorted, and no unit can be told apart."""
-    text = case("bias_good.ext.txt").replace("a_23446_220#", "a_16696_220#")
+    text = case("bias_good.ext.txt").replace("a_n11266_220#", "a_n12216_220#")
     assert text != case("bias_good.ext.txt"), "the e8 units' net was not found"
-    assert bias_case(text) == ["the cascodes of e1 and e8 share their inner net a_16696_220#"]
+    assert bias_case(text) == ["the cascodes of e1 and e8 share their inner net a_n12216_220#"]
 
 
 def test_garbled_sources_are_an_error():
