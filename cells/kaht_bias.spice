@@ -50,36 +50,40 @@ xmpcd vbpc vbpc rpc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 p
 xnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * ---- emitter and DAC sources -----------------------------------------------------------------------------
-* Four units a source at the master's W/L and L = 15, 2130 um^2, for I(e1)/I(e8) within 0.75% in every
-* sample (sigma 0.21% at ss_cold over 200 samples). They carry iref within 1%.
-xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=15 nf=2 as=5.15 ad=5.15 ps=36.1 pd=36.1
+* Four master units a source. At L = 15 (2130 um^2 a source) I(e1)/I(e8) had a sigma of 0.23% at ss_cold on
+* the drawn cell, and 20 samples put its mean + 3 sigma past 0.75%.
+xme1u1 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme1u2 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme1u3 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme1u4 ve1 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme8u1 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme8u2 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme8u3 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xme8u4 ve8 vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 * idac needs no close match to iref: one device at the master's W/L and L = 10 carries it within 0.3%
 xmid vid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=94.6 l=10 nf=4 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * ---- threshold copy ----------------------------------------------------------------------------------------
-* Three master units, 7.5 uA. Eight and six units of half the width gave the ratio a sigma 10% larger.
+* Three master units, 7.5 uA
 xmthu1 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmthu2 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmthu3 vth vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
-* dummies at the rows' ends, of each row's finger width
-xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xmdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
-xmdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17.75 l=1 as=5.15 ad=5.15 ps=36.1 pd=36.1
+* dummies: one master unit at the centre of e1's and e8's block, its gate on vbs like its neighbours', and a
+* short one at each end of the six rows
+xmdumc vdd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=47.3 l=20 nf=2 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 xmdum10 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum11 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
+xmdum12 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23.65 l=1 as=6.86 ad=6.86 ps=47.9 pd=47.9
 
 * cascodes
 xme1c e1 vbpc ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 as=2.32 ad=2.32 ps=20.6 pd=20.6

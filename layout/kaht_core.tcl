@@ -326,11 +326,12 @@ proc draw_kaht_rfb {} {
 
 namespace eval bias {
     variable rows {
-        {d a b b a d}
+        {d a b b d}
+        {d a u a d}
+        {d b b a d}
         {d t m c d}
         {d m t m d}
         {d f m t d}
-        {d b a a b d}
     }
     variable gap          0.4     ;# unit to unit in a row
     variable dummy_l      1
@@ -363,17 +364,17 @@ namespace eval bias {
     variable names        {vbs irefi nfd}   ;# inner nets the layout test reads
 }
 
-# Array units by their letter as {device w l nf drain}, w a finger's width. The master (m) and the threshold
-# copy (t) sit on the centroid of the three middle rows, e1 (a) and e8 (b) on the same centroid across the
-# outer rows, idac (c) and the feed (f) in the middle rows' free corners. The dummies (d) at each row's ends
-# take the row's finger width.
+# Array units by their letter as {device w l nf drain}, w a finger's width. e1 (a) and e8 (b) share the centroid
+# of the upper three rows with a dummy unit (u) at its centre, the master (m) and the threshold copy (t) that of
+# the lower three, idac (c) and the feed (f) in their free corners. The short dummies (d) close each row.
 set bias::units {
+    a {pfet_01v8 23.65 20 2 ve1}
+    b {pfet_01v8 23.65 20 2 ve8}
+    u {pfet_01v8 23.65 20 2 vdd}
     m {pfet_01v8 23.65 20 2 vm0}
     t {pfet_01v8 23.65 20 2 vth}
-    f {pfet_01v8 23.65 20 2 nfd}
     c {pfet_01v8 23.65 10 4 vid}
-    a {pfet_01v8 17.75 15 2 ve1}
-    b {pfet_01v8 17.75 15 2 ve8}
+    f {pfet_01v8 23.65 20 2 nfd}
 }
 
 # Devices in the row under the array as {name device w l nf drain gate source}, named as in
@@ -531,7 +532,7 @@ proc bias::clear {xs value distance} {
 
 # The unit array from its lowest row up, its lower edge at y, centred on x = 0. Each row's nets run on metal2
 # tracks over its diffusion and its gates on one metal2 line; metal4 spines join them and go down to the
-# channel. Returns the spines as {net x top} and the array's box.
+# channel. Returns the spines as {net x top}, the array's box and the y of the n-tap lines between its rows.
 proc bias::array {y} {
     namespace upvar ::bias rows rows units units gap gap dummy_l dummy_l row_track row_track spine spine \
         spines spines spine_x0 spine_x0 tap_gap tap_gap

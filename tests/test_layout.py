@@ -25,8 +25,8 @@ TOLERANCE_UM = 0.005
 PNP_PITCH_UM = 6.44
 RING         = {(dx, dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1)} - {(0, 0)}
 CHAINS       = {"A": ("sp", "vip", "outn"), "B": ("sn", "vin", "outp")}
-SOURCE_ROWS  = ("D A B B A D", "D T M C D", "D M T M D", "D F M T D", "D B A A B D")
-UNIT_FINGERS = {"D": 1, "A": 2, "B": 2, "M": 2, "T": 2, "F": 2, "C": 4}
+SOURCE_ROWS  = ("D A B B D", "D A U A D", "D B B A D", "D T M C D", "D M T M D", "D F M T D")
+UNIT_FINGERS = {"D": 1, "U": 2, "A": 2, "B": 2, "M": 2, "T": 2, "F": 2, "C": 4}
 SOURCES      = {"M": "irefi", "A": "e1", "B": "e8", "C": "idac", "T": "ith"}
 FEED         = {"F": "nfd"}
 SOURCE_GATE  = "vbs"
@@ -194,7 +194,8 @@ def source_letters(devices):
 
 def bias_misses(devices, unit_um):
     """What the source array breaks of the rules: the units of SOURCE_ROWS, top row first, each row between its
-    dummies, and e1 (A) with e8 (B), the master (M) with the threshold copy (T), on one centroid in x and y."""
+    dummies (D, and U with its gate on the sources'), and e1 (A) with e8 (B), the master (M) with the threshold
+    copy (T), on one centroid in x and y."""
     found = []
     letters = source_letters(devices)
     for inner, shared in letters.items():
@@ -208,6 +209,8 @@ def bias_misses(devices, unit_um):
         gate, source, drain = device.nets
         if {gate, source, drain} == {"vdd"}:
             fingers.append(("D", device))
+        elif {source, drain} == {"vdd"} and gate == SOURCE_GATE:
+            fingers.append(("U", device))
         elif gate == SOURCE_GATE and "vdd" in (source, drain):
             inner = drain if source == "vdd" else source
             if len(letters.get(inner, ())) == 1:
@@ -447,7 +450,7 @@ def test_threshold_unit_off_centre_is_caught():
     text = case("bias_good.ext.txt")
     for x in ("-4029", "29", "4413", "8471"):
         line = next(line for line in text.splitlines()
-                    if line.startswith(f"device msubckt sky130_fd_pr__pfet_01v8 {x} 11705 "))
+                    if line.startswith(f"device msubckt sky130_fd_pr__pfet_01v8 {x} 7753 "))
         swapped = line.replace("a_n9366_220#", "@").replace("a_n13166_220#", "a_n9366_220#").replace("@", "a_n13166_220#")
         text = text.replace(line, swapped)
     assert text != case("bias_good.ext.txt"), "the threshold and master units at the centre were not found"
@@ -458,10 +461,10 @@ def test_threshold_unit_off_centre_is_caught():
 
 def test_missing_dummy_is_caught():
     text = case("bias_good.ext.txt")
-    dummy = "device msubckt sky130_fd_pr__pfet_01v8 -12946 21969 "
+    dummy = "device msubckt sky130_fd_pr__pfet_01v8 -12957 28281 "
     dropped = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(dummy))
     assert dropped != text, "the top row's left dummy was not found to drop"
-    assert bias_case(dropped) == ["row 0: 9 source fingers make no row of D A B B A D"]
+    assert bias_case(dropped) == ["row 0: 7 source fingers make no row of D A B B D"]
 
 
 def test_cascode_on_the_wrong_port_is_caught():
