@@ -334,7 +334,7 @@ namespace eval bias {
         {d f m t d}
     }
     variable gap          0.4     ;# unit to unit in a row
-    variable dummy_l      1
+    variable dummy_l      1       ;# the short dummies at the rows' ends
     variable ring_margin  1.0     ;# the units' boxes to the guard ring's centre line
     variable well_edge    0.265   ;# the n-well beyond the ring's centre line
     variable well_gap     1.5     ;# the array's n-well to the device row: PMOS n-wells 1.27 apart at least

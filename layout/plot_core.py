@@ -35,8 +35,10 @@ LAYERS = {
     (68, 20): ("met1",  0x1f77b4, 2),
     (69, 20): ("met2",  0x9467bd, 0),
     (70, 20): ("met3",  0xe8b03c, 3),
+    (71, 20): ("met4",  0x17becf, 4),
     (68, 44): ("via1",  0x202020, 0),
     (69, 44): ("via2",  0x7a4b00, 0),
+    (70, 44): ("via3",  0x0b5f66, 0),
 }
 LABELS = [(68, 5), (69, 5), (70, 5)]     # port labels on met1, met2 and met3
 NOTES  = (255, 0)                        # titles, legend and caption
@@ -46,13 +48,13 @@ FRAMES = (255, 1)                        # the details and their places in the o
 # labels). A clipped panel is framed in its cell's whole view too.
 CELLS       = ("kaht_pnp", "kaht_rfb", "kaht_bias")
 RFB_DETAIL  = db.DBox(-1.385, -8.01, 14.8, 3.5)
-BIAS_DETAIL = db.DBox(1027, -13.5, 1080.5, 25.6)
+BIAS_DETAIL = db.DBox(-20, -14.5, 28, 16)
 PANELS = [
-    ("kaht_bias (x0.5)",           "kaht_bias", 0.5, None,      (0, 0),     False),
+    ("kaht_bias",                  "kaht_bias", 1, None,        (385, 0),   False),
     ("kaht_rfb",                   "kaht_rfb",  1, None,        (0, 48),    False),
     ("kaht_pnp (x3)",              "kaht_pnp",  3, None,        (100, 216), True),
     ("kaht_rfb, left end (x6)",    "kaht_rfb",  6, RFB_DETAIL,  (100, 126), True),
-    ("kaht_bias, right end (x3)",  "kaht_bias", 3, BIAS_DETAIL, (225, 196), True),
+    ("kaht_bias, spines (x3)",     "kaht_bias", 3, BIAS_DETAIL, (225, 196), True),
 ]
 LEGEND  = (225, 126)
 CAPTION = "Drawn by layout/kaht_core.tcl, plotted by layout/plot_core.py"

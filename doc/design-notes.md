@@ -715,3 +715,90 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   (the wake bench holds the standby current with kaht_tsd in place), and tsd_trip_mc on eight samples at ss_hot
   only. CI of 62399cc then took 30 min 3 s. Trials of ngspice's KLU solver, a larger itl1 and noopiter did
   not shorten the operating points.
+
+## kaht_bias in a two-dimensional centroid
+
+kaht_bias is drawn as an array of six rows of three W 47.3, L 20 units (nf 2) in one n-well inside one guard
+ring, with n-tap lines between the rows, a short dummy (L 1) at each row's ends and the small devices in one
+row under the array. e1 and e8 share the centroid of the upper three rows (A B B, A U A, B B A, with U a
+dummy unit whose gate is on vbs), and the master and the threshold copy that of the lower three (T M C,
+M T M, F M T, with idac in C and the feed in F). Each row's nets run on metal2 over its diffusion, and metal4
+spines take them to the channel under the device row. The cell is 24,825 um^2 against 42,393 um^2 as one row,
+and the budget of 16,000 um^2 is not met.
+
+The gate area was budgeted before the cell was drawn. The table gives it in um^2 for the row as it was, the
+first draw (attempt 1 below) and the array as it stands.
+
+| Units | One row | Attempt 1 | Array |
+|---|---|---|---|
+| master, four L = 20 units | 3,784 | 3,784 | 3,784 |
+| threshold copy, three L = 20 units | 2,838 | 2,838 | 2,838 |
+| e1 and e8, four units each | 7,568 (L = 20) | 4,260 (L = 15) | 7,568 (L = 20) |
+| idac | 3,784 (four L = 20 units) | 946 (one L = 10 device) | 946 (one L = 10 device) |
+| feed | 946 | 946 | 946 |
+| dummies | 1,892 (two L = 20 units) | 213 (ten at L = 1) | 1,230 (one L = 20 unit, twelve at L = 1) |
+| total | 20,812 | 12,987 | 17,312 |
+| cell | 42,393 | 19,827 | 24,825 |
+
+On the drawn array (`signoff run signoff/kaht_core.toml`, 20 samples a corner) I(e1)/I(e8) - 1 lies within
+-0.27 to +0.31% with a sigma of 0.11 to 0.16%, the threshold copy's mean +/- 3 sigma within -0.42 to +0.58%
+(+0.58% at ss_cold), and the iref pin is at 0.306 V at ss_cold. The emitters, idac and the threshold copy
+carry iref within 0.2% at every corner (bias bench, nominal).
+
+### The emitter sources at L = 15
+
+- Seen: with e1 and e8 at four W 35.5, L 15 units each in two rows (A B B A over the master's block, B A A B
+  under it), every drawn sample of I(e1)/I(e8) - 1 stayed within -0.60 to +0.71%, but the 20 samples' sigma
+  was 0.34% at ss_cold, 0.28% at tt, 0.25% at ss_hot and 0.23% at ff_hot. Mean + 3 sigma was 1.02% at
+  ss_cold, so the row would have to become a statistic row and would then miss. On the schematic the same
+  sources gave 0.17% at ss_cold (20 samples) and 0.21% over 200 samples.
+- Cause: the gate area of 2130 um^2 a source, 0.56 times the L = 20 units', raises the sigma by 1.34 to about
+  0.23% (0.231% over 200 samples of the drawn cell at ss_cold), and the drawn cell's seeds 1 to 20 drew 1.45
+  times that. The kit's VT mismatch is set per instance by 1/sqrt(l w mult), and a change of W or L alone
+  scales the same draw (the schematic at L = 14 and L = 20 gave the same samples in proportion), so a longer
+  L in the same array keeps this draw: mean + 3 sigma stays above 0.75% up to L = 20.
+- Fix: four L = 20 units a source, in their own three rows with a dummy unit at their centre. The sigma is
+  0.16% at ss_cold over 20 drawn samples and 0.157% over 200.
+
+### The threshold copy's draw
+
+- Seen: moving the metal4 spines from the array's middle to its left edge shortened the channel's tracks and
+  the cell to 24,458 um^2, and threshold_copy at ss_cold read -0.631% (mean - 3 sigma of 20 drawn samples)
+  and -0.613% over 200 samples. With the spines in the middle the same units read +0.579% (20 samples) and
+  -0.564 to +0.553% (200 samples).
+- Cause: the master's and the copy's units are as before, and their ratio's sigma at ss_cold is 0.18 to
+  0.19%, so the bound is about 3.2 sigma from the mean. A new layout orders the extracted devices anew and
+  draws the fixed seeds anew, and which side of the bound a draw falls on is luck.
+- Fix: the spines stay in the middle. A margin that holds for any draw needs about 1.5 times the master's and
+  the copy's gate (twelve and nine fingers, 3,311 um^2 more). A longer L is not available: at L = 25 ngspice
+  finds no pfet_01v8 model in the kit as signoff loads it, and a lower W/L would take the iref pin below
+  0.28 V at ss_cold.
+
+### First draw of the array
+
+- Seen: KLayout and Magic reported m2.2 at the array's middle, m3.6 (metal3 area under 0.24 um^2) at every
+  via2 and via3 stack, and LU.3 (p-diffusion farther than 15 um from an n-tap) in the inner rows.
+- Cause: a spine's via2 sat 0.4 um from a drain column's via1 on the same track, the generator's via pads
+  leave 0.13 um^2 of metal3, and the inner rows lie farther than 15 um from the guard ring.
+- Fix: the spines start 2.0 um right of the middle column, each via3 has a 0.55 um metal3 pad, and an n-tap
+  line runs between each pair of rows from ring to ring. DRC and LVS are then clean.
+
+### The area budget: three attempts
+
+Every attempt keeps the master's and the copy's gate area, which the threshold copy's row needs.
+
+1. e1 and e8 at L = 15 (four W 35.5 units each), idac one W 94.6, L 10 device, in five rows with short
+   dummies: 19,827 um^2, drawn. It misses the budget, and the emitter ratio's sigma at ss_cold (0.34% over 20
+   samples, 0.23% over 200) puts mean + 3 sigma past 0.75%, as described above.
+2. The master and the copy as eight and six units of half the width (W 23.65, one finger) in a 2 x 7 block,
+   e1 and e8 at L = 14 (four W 33.1 units) or as eight L = 15 units of half the width, and idac as two
+   L = 7.5 units, which would make the rows 149 um wide and the cell about 16,100 um^2 with idac in the
+   device row, or 17,600 um^2 with idac in the array (estimated, not drawn). On the schematic (200 samples at ss_cold) the threshold copy's mean - 3 sigma was -0.600% against
+   -0.51% for four and three whole units (-0.56% on the drawn array), and at L = 14 the emitter ratio's mean + 3 sigma reached
+   0.70% in 20 samples. The threshold copy's difference was not traced further, since the kit's mismatch per
+   instance predicts the same sigma for the same gate area.
+3. The feed at L = 8 (W 18.92, nf 4), so that it could leave the array for the device row. The L = 2 family
+   then ran 12% above its current at tt and 16% above at ss_cold (2.89 and 2.74 uA against 2.59 and 2.36 uA,
+   bias bench), which would move every L = 2 branch.
+
+The array of L = 20 units is kept at 24,825 um^2, and its area stands open against the budget.
