@@ -769,7 +769,7 @@ carry iref within 0.2% at every corner (bias bench, nominal).
 - Cause: the master's and the copy's units are as before, and their ratio's sigma at ss_cold is 0.18 to
   0.19%, so the bound is about 3.2 sigma from the mean. A new layout orders the extracted devices anew and
   draws the fixed seeds anew, and which side of the bound a draw falls on is luck.
-- Fix: the spines stay in the middle. A margin that holds for any draw needs about 1.5 times the master's and
+- Fix: the spines stay in the middle. A margin of about 0.15% at ss_cold needs 1.5 times the master's and
   the copy's gate (twelve and nine fingers, 3,311 um^2 more). A longer L is not available: at L = 25 ngspice
   finds no pfet_01v8 model in the kit as signoff loads it, and a lower W/L would take the iref pin below
   0.28 V at ss_cold.
@@ -788,15 +788,16 @@ carry iref within 0.2% at every corner (bias bench, nominal).
 Every attempt keeps the master's and the copy's gate area, which the threshold copy's row needs.
 
 1. e1 and e8 at L = 15 (four W 35.5 units each), idac one W 94.6, L 10 device, in five rows with short
-   dummies: 19,827 um^2, drawn. It misses the budget, and the emitter ratio's sigma at ss_cold (0.34% over 20
-   samples, 0.23% over 200) puts mean + 3 sigma past 0.75%, as described above.
+   dummies: 19,827 um^2, drawn. It misses the budget, and the emitter ratio's sigma at ss_cold was 0.34% over
+   the 20 drawn samples (mean + 3 sigma 1.02%) and 0.23% over 200, as described above.
 2. The master and the copy as eight and six units of half the width (W 23.65, one finger) in a 2 x 7 block,
    e1 and e8 at L = 14 (four W 33.1 units) or as eight L = 15 units of half the width, and idac as two
-   L = 7.5 units, which would make the rows 149 um wide and the cell about 16,100 um^2 with idac in the
-   device row, or 17,600 um^2 with idac in the array (estimated, not drawn). On the schematic (200 samples at ss_cold) the threshold copy's mean - 3 sigma was -0.600% against
-   -0.51% for four and three whole units (-0.56% on the drawn array), and at L = 14 the emitter ratio's mean + 3 sigma reached
-   0.70% in 20 samples. The threshold copy's difference was not traced further, since the kit's mismatch per
-   instance predicts the same sigma for the same gate area.
+   L = 7.5 units. The rows would be 149 um wide and the cell about 16,100 um^2 with idac in the device row,
+   or 17,600 um^2 with idac in the array (estimated, not drawn). On the schematic (200 samples at ss_cold)
+   the threshold copy's mean - 3 sigma was -0.600%, against -0.51% for four and three whole units (-0.56% on
+   the drawn array), and at L = 14 the emitter ratio's sigma was 0.23% at ss_cold in 20 samples. The
+   threshold copy's difference was not traced further, since the kit's mismatch per instance predicts the
+   same sigma for the same gate area.
 3. The feed at L = 8 (W 18.92, nf 4), so that it could leave the array for the device row. The L = 2 family
    then ran 12% above its current at tt and 16% above at ss_cold (2.89 and 2.74 uA against 2.59 and 2.36 uA,
    bias bench), which would move every L = 2 branch.
