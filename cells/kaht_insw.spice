@@ -18,7 +18,4 @@ xsc e1 cal sn e1 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=2.9 ad=2.9 ps=31
 xinvp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinvn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* estimated wire loads
-cwsp sp vss 4f
-cwsn sn vss 4f
 .ends kaht_insw

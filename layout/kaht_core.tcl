@@ -590,12 +590,441 @@ proc draw_kaht_bias {} {
     return [lmap {key cell} [array get bias::made] {set cell}]
 }
 
+# ---- device rows -----------------------------------------------------------------------------------------------
+
+# Rows of kit transistors, each in its own guard ring, wired over channels of metal3 tracks. A row's drains rise
+# on metal4 to the channel above it, and its sources, gates and rings drop on metal2 to the channel below, so the
+# two kinds of stub never meet. A net found in more than one channel joins them on a metal4 riser at the side.
+namespace eval rows {
+    variable gap          1.0     ;# ring to ring on one body net
+    variable well_gap     1.9     ;# on two: n-wells 1.27 apart, each 0.265 beyond its ring
+    variable column_space 0.29    ;# finger pitch less l
+    variable gate_rise    {p 0.515 n 0.51}    ;# gate contact above the ring's centre line
+    variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
+    variable end_via      0.2     ;# a column's via from the diffusion's end
+    variable ring_via     0.25    ;# a ring's via outside the cell's left edge
+    variable track        0.8     ;# metal3 track pitch
+    variable track_width  0.4
+    variable first_track  1.2     ;# row edge to the nearest track's centre line
+    variable stub         0.2     ;# metal2 stub width
+    variable rise         0.3     ;# metal4 stub width
+    variable riser        0.4     ;# metal4 riser width
+    variable riser_pitch  1.0
+    variable riser_space  1.5     ;# widest row to the first riser
+}
+
+# A device as {device w l nf columns gates body up}: columns and gates are the nets of its nf + 1 diffusion
+# columns and nf fingers from the left, and up the nets that rise. Sources take the even columns.
+proc rows::device {device w l nf drain gate source body} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $drain : $source}]
+    }
+    return [list $device $w $l $nf $columns [lrepeat $nf $gate] $body [list $drain]]
+}
+
+proc rows::cell {device w l nf} {
+    variable made
+    set key [list $device $w $l $nf]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf $nf \
+            guard 1 topc 0 botc 1 viagb 100]
+    }
+    return $made($key)
+}
+
+proc rows::bbox {cell} {
+    load $cell
+    return [lmap value [property FIXED_BBOX] {expr {$value * 0.005}}]
+}
+
+proc rows::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rows::via {layer x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $layer]
+    set_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${layer}_draw
+}
+
+# Via1 on a diffusion column, its metal enclosures drawn lengthwise so that columns 0.44 apart keep their spacing
+proc rows::column_via {x y} {
+    paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# Each device of a row placed from x with its ring's lower centre line on y; {space d} leaves d um. Devices right
+# of the axis are drawn mirrored. Returns the terminals as {net x y direction shape} and each device's ring box.
+proc rows::place {target specs x y} {
+    variable gap
+    variable well_gap
+    variable column_space
+    variable gate_rise
+    variable diff_rise
+    variable end_via
+    variable ring_via
+    set terminals {}
+    set boxes {}
+    set previous ""
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} {
+            set x [expr {$x + [lindex $spec 1]}]
+            lappend boxes {}
+            continue
+        }
+        lassign $spec device w l nf columns gates body up
+        set type [string index $device 0]
+        set cell [cell $device $w $l $nf]
+        lassign [bbox $cell] left bottom right top
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous ne $body ? $well_gap : $gap)}]
+        }
+        set previous $body
+        set centre [grid [expr {$x - $left}]]
+        set x [expr {$centre + $right}]
+        lappend boxes [list [expr {$centre + $left}] $y [expr {$centre + $right}] [expr {$y + $top - $bottom}]]
+        if {$centre > 0.001} {
+            set columns [lreverse $columns]
+            set gates   [lreverse $gates]
+        }
+        load $target
+        getcell $cell child 0 0 parent [um $centre] [um [expr {$y - $bottom}]]
+
+        # columns
+        set pitch [expr {$l + $column_space}]
+        set low   [expr {$y + [dict get $diff_rise $type]}]
+        set high  [expr {$low + $w}]
+        set gate_y [expr {$y + [dict get $gate_rise $type]}]
+        set column_x {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [grid [expr {$centre + ($k - $nf / 2.0) * $pitch}]]
+            lappend column_x $cx
+            set net [lindex $columns $k]
+            if {$net in $up} {
+                lappend terminals [list $net $cx [expr {$high - $end_via}] up column]
+            } else {
+                lappend terminals [list $net $cx [expr {$low + $end_via}] down column]
+            }
+        }
+
+        # Gates: fingers of one net in a row share a bar, which is tied to a column of the same net or else
+        # drops from under a rising column between them
+        set k 0
+        while {$k < $nf} {
+            set net [lindex $gates $k]
+            set last $k
+            while {$last + 1 < $nf && [lindex $gates $last+1] eq $net} {incr last}
+            set first_x [expr {[lindex $column_x $k] + $pitch / 2.0 - 0.23}]
+            set last_x  [expr {[lindex $column_x $last] + $pitch / 2.0 + 0.23}]
+            set tie ""
+            set drop ""
+            for {set c $k} {$c <= $last + 1} {incr c} {
+                if {[lindex $columns $c] eq $net && $tie eq ""} {set tie $c}
+            }
+            if {$tie eq ""} {
+                set choices {}
+                for {set c [expr {$k + 1}]} {$c <= $last} {incr c} {lappend choices $c}
+                lappend choices [expr {$last + 1}] $k
+                foreach c $choices {
+                    if {[lindex $columns $c] in $up} {set drop $c; break}
+                }
+                if {$drop eq ""} {error "rows::place: no rising column beside the gates of $net in $device"}
+            }
+            set end [expr {$tie ne "" ? $tie : $drop}]
+            set bar_left  [expr {min($first_x, [lindex $column_x $end] - 0.18)}]
+            set bar_right [expr {max($last_x, [lindex $column_x $end] + 0.18)}]
+            paint_box metal1 $bar_left [expr {$gate_y - 0.115}] $bar_right [expr {$gate_y + 0.115}]
+            if {$tie ne ""} {
+                set cx [lindex $column_x $tie]
+                paint_box metal1 [expr {$cx - 0.115}] [expr {$gate_y - 0.115}] [expr {$cx + 0.115}] [expr {$low + 0.05}]
+            } else {
+                lappend terminals [list $net [lindex $column_x $drop] $gate_y down pad]
+            }
+            set k [expr {$last + 1}]
+        }
+
+        # ring, from a via beyond the cell's left edge
+        set edge [expr {$centre + $left}]
+        paint_box metal1 [expr {$edge - $ring_via - 0.18}] [expr {$y - 0.115}] [expr {$edge + 0.3}] [expr {$y + 0.115}]
+        lappend terminals [list $body [expr {$edge - $ring_via}] $y down pad]
+    }
+    return [list $terminals $boxes]
+}
+
+# A row's width, as rows::place would draw it
+proc rows::width {specs} {
+    variable gap
+    variable well_gap
+    set width 0
+    set previous ""
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} {
+            set width [expr {$width + [lindex $spec 1]}]
+            continue
+        }
+        lassign $spec device w l nf columns gates body
+        lassign [bbox [cell $device $w $l $nf]] left bottom right top
+        if {$previous ne ""} {
+            set width [expr {$width + ($previous ne $body ? $well_gap : $gap)}]
+        }
+        set previous $body
+        set width [expr {$width + $right - $left}]
+    }
+    return $width
+}
+
+proc rows::height {specs} {
+    set height 0
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} continue
+        lassign $spec device w l nf
+        lassign [bbox [cell $device $w $l $nf]] left bottom right top
+        set height [expr {max($height, $top - $bottom)}]
+    }
+    return $height
+}
+
+# 1 if the span low..high keeps a track's margin from every span on a track
+proc rows::clear {spans low high} {
+    foreach span $spans {
+        if {$low <= [lindex $span 1] + 1.0 && $high >= [lindex $span 0] - 1.0} {return 0}
+    }
+    return 1
+}
+
+# Draw rows (top to bottom, each a list of devices) into target, centred on x = 0. mirror pairs nets that lie on
+# mirrored tracks; ports are labelled in their order. Returns {left bottom right top} of what was drawn and each
+# row's ring boxes.
+proc rows::draw {target rows mirror ports} {
+    variable track
+    variable track_width
+    variable first_track
+    variable stub
+    variable rise
+    variable riser
+    variable riser_pitch
+    variable riser_space
+    load $target
+    box values 0 0 0 0
+
+    # rows placed at y = 0 first, to find the channels' nets; channel r lies above row r
+    set widest 0
+    foreach specs $rows {
+        set widest [expr {max($widest, [width $specs])}]
+    }
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} {set channel($c) [dict create]}
+    set row 0
+    foreach specs $rows {
+        set height($row) [height $specs]
+        set width [width $specs]
+        set start [grid [expr {-$width / 2.0}]]
+        foreach terminal [lindex [place scratch $specs $start 0] 0] {
+            lassign $terminal net x y direction
+            set c [expr {$direction eq "up" ? $row : $row + 1}]
+            dict lappend channel($c) $net $x
+        }
+        set start_x($row) $start
+        incr row
+    }
+    cellname delete scratch
+
+    # Risers: nets in more than one channel, the first of a mirrored pair on the left and its mirror on the right
+    set seen [dict create]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach net [dict keys $channel($c)] {dict lappend seen $net $c}
+    }
+    set edge [expr {$widest / 2.0 + $riser_space}]
+    set risers [dict create]
+    set sides {left 0 right 0}
+    foreach net [dict keys $seen] {
+        if {[llength [dict get $seen $net]] < 2 || [dict exists $risers $net]} continue
+        set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+        if {$partner ne "" && [dict exists $seen $partner] && [llength [dict get $seen $partner]] > 1} {
+            set index [expr {max([dict get $sides left], [dict get $sides right])}]
+            set offset [expr {$edge + $index * $riser_pitch}]
+            dict set risers $net [expr {-$offset}]
+            dict set risers $partner $offset
+            dict set sides left [expr {$index + 1}]
+            dict set sides right [expr {$index + 1}]
+        } else {
+            set side [expr {[dict get $sides left] <= [dict get $sides right] ? "left" : "right"}]
+            set offset [expr {$edge + [dict get $sides $side] * $riser_pitch}]
+            dict set risers $net [expr {$side eq "left" ? -$offset : $offset}]
+            dict incr sides $side
+        }
+    }
+
+    # Tracks: each net's span in a channel, its riser included, on the first free track; a mirrored pair on
+    # one track where both fit
+    for {set c 0} {$c <= $count} {incr c} {
+        set tracks {}
+        dict for {net xs} $channel($c) {
+            if {[dict exists $risers $net]} {lappend xs [dict get $risers $net]}
+            set span($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        foreach net [dict keys $channel($c)] {
+            if {[info exists index($c,$net)]} continue
+            set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+            set together [expr {$partner ne "" && [info exists span($c,$partner)] && ![info exists index($c,$partner)]}]
+            set k 0
+            while {1} {
+                set free [clear [lindex $tracks $k] {*}$span($c,$net)]
+                if {$together} {
+                    set free [expr {$free && [clear [concat [lindex $tracks $k] [list $span($c,$net)]] {*}$span($c,$partner)]}]
+                }
+                if {$free} break
+                incr k
+            }
+            while {[llength $tracks] <= $k} {lappend tracks {}}
+            lset tracks $k [concat [lindex $tracks $k] [list $span($c,$net)]]
+            set index($c,$net) $k
+            if {$together} {
+                lset tracks $k [concat [lindex $tracks $k] [list $span($c,$partner)]]
+                set index($c,$partner) $k
+            }
+        }
+        set used($c) [llength $tracks]
+    }
+
+    # heights from the top: channel, row, channel, ...
+    set y 0
+    for {set c 0} {$c <= $count} {incr c} {
+        set top_of($c) $y
+        set y [expr {$y - 2 * $first_track - max($used($c) - 1, 0) * $track}]
+        if {$c < $count} {
+            set row_top($c) [grid $y]
+            set y [expr {$y - $height($c)}]
+        }
+    }
+    set bottom $y
+
+    # rows, stubs and tracks
+    set boxes {}
+    for {set row 0} {$row < $count} {incr row} {
+        set base [grid [expr {$row_top($row) - $height($row)}]]
+        lassign [place $target [lindex $rows $row] $start_x($row) $base] terminals found
+        lappend boxes $found
+        foreach terminal $terminals {
+            lassign $terminal net x ty direction shape
+            set c [expr {$direction eq "up" ? $row : $row + 1}]
+            set track_y [grid [expr {$top_of($c) - $first_track - $index($c,$net) * $track}]]
+            if {$shape eq "column"} {
+                column_via $x $ty
+            } else {
+                via via1 $x $ty
+            }
+            if {$direction eq "up"} {
+                via via2 $x $ty
+                via via3 $x $ty
+                paint_box metal3 [expr {$x - 0.18}] [expr {$ty - 0.35}] [expr {$x + 0.18}] [expr {$ty + 0.35}]
+                paint_box metal4 [expr {$x - $rise / 2}] $ty [expr {$x + $rise / 2}] $track_y
+                via via3 $x $track_y
+            } else {
+                paint_box metal2 [expr {$x - $stub / 2}] $track_y [expr {$x + $stub / 2}] $ty
+                via via2 $x $track_y
+            }
+        }
+    }
+    set half [expr {$track_width / 2}]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach key [array names span $c,*] {
+            set net [lindex [split $key ,] 1]
+            lassign $span($key) low high
+            set track_y [grid [expr {$top_of($c) - $first_track - $index($key) * $track}]]
+            paint_box metal3 [expr {$low - 0.3}] [expr {$track_y - $half}] [expr {$high + 0.3}] [expr {$track_y + $half}]
+            dict lappend levels $net $track_y
+            if {[dict exists $risers $net]} {
+                via via3 [dict get $risers $net] $track_y
+            }
+        }
+    }
+    dict for {net x} $risers {
+        set ys [dict get $levels $net]
+        paint_box metal4 [expr {$x - $riser / 2}] [tcl::mathfunc::min {*}$ys] [expr {$x + $riser / 2}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # ports on their riser's top, or on their track's left end
+    set number 0
+    foreach net $ports {
+        incr number
+        set ys [dict get $levels $net]
+        set y [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $risers $net]} {
+            set x [dict get $risers $net]
+            set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            label $net c metal4
+        } else {
+            foreach key [array names span *,$net] {
+                if {[grid [expr {$top_of([lindex [split $key ,] 0]) - $first_track - $index($key) * $track}]] == $y} {
+                    set x [lindex $span($key) 0]
+                }
+            }
+            set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            label $net c metal3
+        }
+        port make $number
+    }
+    set outer [expr {$edge + max([dict get $sides left], [dict get $sides right]) * $riser_pitch}]
+    return [list [list [expr {-$outer}] $bottom $outer 0] $boxes]
+}
+
+# ---- kaht_insw -------------------------------------------------------------------------------------------------
+
+namespace eval insw {
+    variable switch       {nfet_01v8_lvt 5 0.5 4}
+    variable well_margin  1.5     ;# switch ring to the deep n-well's edge: the ring's n-well reaches 1.03 in
+    variable ring         1.43    ;# the deep n-well's n-well ring, 0.4 of it outside
+    variable strip        0.84    ;# n-well between the two isolated p-wells
+    variable inverter_gap 0.3     ;# deep n-well's edge to the inverter's PMOS ring, all of it outside
+    variable ports        {vdd vss cal e1 e8 sp sn}
+}
+
+# The switches in a deep n-well, the two on e1 in one isolated p-well and the one on e8 in another, an n-well
+# strip between them. The inverter's PMOS sits in the ring's n-well, widened outside the deep n-well, and ties it
+# to vdd, since an n-well of its own would have to keep 4.5 um from the deep n-well.
+proc draw_kaht_insw {} {
+    namespace upvar insw switch switch well_margin well_margin ring ring strip strip inverter_gap inverter_gap \
+        ports ports
+    set row [list \
+        [rows::device {*}$switch sp vdd e1 e1] \
+        [rows::device {*}$switch sn cal e1 e1] \
+        {space 0.6} \
+        [rows::device {*}$switch sn calb e8 e8] \
+        [list space [expr {$well_margin + $inverter_gap - $rows::well_gap}]] \
+        [rows::device pfet_01v8 1 0.15 1 calb cal vdd vdd] \
+        [rows::device nfet_01v8 0.5 0.15 1 calb cal vss vss]]
+    lassign [rows::draw kaht_insw [list $row] {} $ports] extent boxes
+    lassign [lindex $boxes 0] s1 sc - s8 - inverter
+
+    # deep n-well, its ring, the strip, and the bridge to the inverter's n-well
+    set left   [expr {[lindex $s1 0] - $well_margin}]
+    set bottom [expr {[lindex $s1 1] - $well_margin}]
+    set right  [expr {[lindex $s8 2] + $well_margin}]
+    set top    [expr {[lindex $s1 3] + $well_margin}]
+    tech unlock *
+    paint_box dnwell $left $bottom $right $top
+    set outer [expr {$ring - 1.03}]
+    set inner [expr {$ring - $outer}]
+    paint_box nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$left + $inner}] [expr {$top + $outer}]
+    paint_box nwell [expr {$right - $inner}] [expr {$bottom - $outer}] [expr {[lindex $inverter 2] + 0.265}] [expr {$top + $outer}]
+    paint_box nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$right + $outer}] [expr {$bottom + $inner}]
+    paint_box nwell [expr {$left - $outer}] [expr {$top - $inner}] [expr {$right + $outer}] [expr {$top + $outer}]
+    set middle [expr {([lindex $sc 2] + [lindex $s8 0]) / 2.0}]
+    paint_box nwell [expr {$middle - $strip / 2}] $bottom [expr {$middle + $strip / 2}] $top
+    tech revert
+    select top cell
+}
+
 # ---- batch run -------------------------------------------------------------------------------------------------
 
 draw_kaht_pnp
 set units [draw_kaht_rfb]
 set bias_units [draw_kaht_bias]
+draw_kaht_insw
 file mkdir build/layout
 cd build/layout
-writeall force kaht_pnp kaht_rfb kaht_bias {*}$units {*}$bias_units
+writeall force kaht_pnp kaht_rfb kaht_bias kaht_insw {*}$units {*}$bias_units {*}[lmap {key cell} [array get rows::made] {set cell}]
 quit -noprompt
