@@ -53,11 +53,4 @@ xmed2 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd
 * controlled sinks, nine times the diode, 11-15 uA a side
 xmcsp fp ncm vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 nf=9 as=4.35 ad=4.35 ps=32.9 pd=32.9
 xmcsn fn ncm vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 nf=9 as=4.35 ad=4.35 ps=32.9 pd=32.9
-
-* ---- estimated wire loads ----------------------------------------------------------------------------------
-* outputs to the ADC, folding nodes to the DAC
-cwop outp vss 12f
-cwon outn vss 12f
-cwfp fp vss 4f
-cwfn fn vss 4f
 .ends kaht_amp_core

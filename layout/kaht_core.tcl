@@ -336,7 +336,7 @@ namespace eval bias {
     variable head         1.0     ;# resistor head's centre beyond l / 2
     variable head_end     2.08    ;# resistor's end beyond l / 2
     variable stub         0.2     ;# metal2 stub width
-    variable track        0.8     ;# metal3 track pitch
+    variable track        0.7     ;# metal3 track pitch
     variable track_width  0.4
     variable first_track  1.2     ;# row bottom to the first track's centre line
     variable resistor_gap 1.5     ;# last track to the resistors' centre line
@@ -603,13 +603,13 @@ namespace eval rows {
     variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
     variable end_via      0.2     ;# a column's via from the diffusion's end
     variable ring_via     0.25    ;# a ring's via outside the cell's left edge
-    variable track        0.8     ;# metal3 track pitch
+    variable track        0.7     ;# metal3 track pitch
     variable track_width  0.4
-    variable first_track  1.2     ;# row edge to the nearest track's centre line
+    variable first_track  1.0     ;# row edge to the nearest track's centre line
     variable stub         0.2     ;# metal2 stub width
     variable rise         0.3     ;# metal4 stub width
     variable riser        0.4     ;# metal4 riser width
-    variable riser_pitch  1.0
+    variable riser_pitch  0.8
     variable riser_space  1.5     ;# widest row to the first riser
 }
 
@@ -648,6 +648,15 @@ proc rows::via {layer x y} {
     sky130::${layer}_draw
 }
 
+# 1 if the rank a comes before the rank b, element by element
+proc rows::rank_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-9} {return 1}
+        if {$x > $y + 1e-9} {return 0}
+    }
+    return 0
+}
+
 # Via1 on a diffusion column, its metal enclosures drawn lengthwise so that columns 0.44 apart keep their spacing
 proc rows::column_via {x y} {
     paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -678,10 +687,11 @@ proc rows::place {target specs x y} {
         set type [string index $device 0]
         set cell [cell $device $w $l $nf]
         lassign [bbox $cell] left bottom right top
+        set bridge [expr {$previous eq "p $body"}]
         if {$previous ne ""} {
-            set x [expr {$x + ($previous ne $body ? $well_gap : $gap)}]
+            set x [expr {$x + ([lindex $previous 1] ne $body ? $well_gap : $gap)}]
         }
-        set previous $body
+        set previous [list $type $body]
         set centre [grid [expr {$x - $left}]]
         set x [expr {$centre + $right}]
         lappend boxes [list [expr {$centre + $left}] $y [expr {$centre + $right}] [expr {$y + $top - $bottom}]]
@@ -691,6 +701,14 @@ proc rows::place {target specs x y} {
         }
         load $target
         getcell $cell child 0 0 parent [um $centre] [um [expr {$y - $bottom}]]
+
+        # n-wells of one net side by side are joined, because apart they would have to keep 1.27 um
+        if {$bridge} {
+            set reach [expr {min($top - $bottom, $previous_height) + 0.265}]
+            paint_box nwell [expr {$previous_right - 0.1}] [expr {$y - 0.265}] [expr {$centre + $left + 0.1}] [expr {$y + $reach}]
+        }
+        set previous_right  [expr {$centre + $right}]
+        set previous_height [expr {$top - $bottom}]
 
         # columns
         set pitch [expr {$l + $column_space}]
@@ -720,18 +738,31 @@ proc rows::place {target specs x y} {
             set last_x  [expr {[lindex $column_x $last] + $pitch / 2.0 + 0.23}]
             set tie ""
             set drop ""
-            for {set c $k} {$c <= $last + 1} {incr c} {
-                if {[lindex $columns $c] eq $net && $tie eq ""} {set tie $c}
-            }
-            if {$tie eq ""} {
-                set choices {}
-                for {set c [expr {$k + 1}]} {$c <= $last} {incr c} {lappend choices $c}
-                lappend choices [expr {$last + 1}] $k
-                foreach c $choices {
-                    if {[lindex $columns $c] in $up} {set drop $c; break}
+            # A tie to a column of the gate's net, else a drop under a rising column: one inside the bar, else at
+            # the device's end, never on a column that the next bar shares; the one nearest the bar's middle, and of
+            # two the nearer to the axis, so that mirrored devices drop at mirrored places
+            set middle [expr {($k + $last + 1) / 2.0}]
+            foreach kind {tie drop} {
+                set best {}
+                for {set c $k} {$c <= $last + 1} {incr c} {
+                    set net_c [lindex $columns $c]
+                    if {$kind eq "tie" ? $net_c ne $net : $net_c ni $up} continue
+                    if {$c > $k && $c <= $last} {
+                        set class 0
+                    } elseif {$c == 0 || $c == $nf} {
+                        set class 1
+                    } else {
+                        continue
+                    }
+                    set rank [list $class [expr {abs($c - $middle)}] [expr {abs([lindex $column_x $c])}]]
+                    if {$best eq "" || [rank_less $rank $best]} {
+                        set best $rank
+                        set $kind $c
+                    }
                 }
-                if {$drop eq ""} {error "rows::place: no rising column beside the gates of $net in $device"}
+                if {$tie ne ""} break
             }
+            if {$tie eq "" && $drop eq ""} {error "rows::place: no column for the gates of $net in $device"}
             set end [expr {$tie ne "" ? $tie : $drop}]
             set bar_left  [expr {min($first_x, [lindex $column_x $end] - 0.18)}]
             set bar_right [expr {max($last_x, [lindex $column_x $end] + 0.18)}]
@@ -745,10 +776,12 @@ proc rows::place {target specs x y} {
             set k [expr {$last + 1}]
         }
 
-        # ring, from a via beyond the cell's left edge
-        set edge [expr {$centre + $left}]
-        paint_box metal1 [expr {$edge - $ring_via - 0.18}] [expr {$y - 0.115}] [expr {$edge + 0.3}] [expr {$y + 0.115}]
-        lappend terminals [list $body [expr {$edge - $ring_via}] $y down pad]
+        # ring, from a via beyond the cell's outer edge
+        set side [expr {$centre > 0.001 ? 1 : -1}]
+        set edge [expr {$centre + ($side > 0 ? $right : $left)}]
+        set via_x [expr {$edge + $side * $ring_via}]
+        paint_box metal1 [expr {min($via_x - 0.18, $edge - 0.3)}] [expr {$y - 0.115}] [expr {max($via_x + 0.18, $edge + 0.3)}] [expr {$y + 0.115}]
+        lappend terminals [list $body $via_x $y down pad]
     }
     return [list $terminals $boxes]
 }
@@ -843,12 +876,12 @@ proc rows::draw {target rows mirror ports} {
         if {[llength [dict get $seen $net]] < 2 || [dict exists $risers $net]} continue
         set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
         if {$partner ne "" && [dict exists $seen $partner] && [llength [dict get $seen $partner]] > 1} {
-            set index [expr {max([dict get $sides left], [dict get $sides right])}]
-            set offset [expr {$edge + $index * $riser_pitch}]
+            set slot [expr {max([dict get $sides left], [dict get $sides right])}]
+            set offset [expr {$edge + $slot * $riser_pitch}]
             dict set risers $net [expr {-$offset}]
             dict set risers $partner $offset
-            dict set sides left [expr {$index + 1}]
-            dict set sides right [expr {$index + 1}]
+            dict set sides left [expr {$slot + 1}]
+            dict set sides right [expr {$slot + 1}]
         } else {
             set side [expr {[dict get $sides left] <= [dict get $sides right] ? "left" : "right"}]
             set offset [expr {$edge + [dict get $sides $side] * $riser_pitch}]
@@ -858,7 +891,7 @@ proc rows::draw {target rows mirror ports} {
     }
 
     # Tracks: each net's span in a channel, its riser included, on the first free track; a mirrored pair on
-    # one track where both fit
+    # one track where their spans keep apart
     for {set c 0} {$c <= $count} {incr c} {
         set tracks {}
         dict for {net xs} $channel($c) {
@@ -869,6 +902,7 @@ proc rows::draw {target rows mirror ports} {
             if {[info exists index($c,$net)]} continue
             set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
             set together [expr {$partner ne "" && [info exists span($c,$partner)] && ![info exists index($c,$partner)]}]
+            if {$together && ![clear [list $span($c,$net)] {*}$span($c,$partner)]} {set together 0}
             set k 0
             while {1} {
                 set free [clear [lindex $tracks $k] {*}$span($c,$net)]
@@ -1018,13 +1052,103 @@ proc draw_kaht_insw {} {
     select top cell
 }
 
+# ---- kaht_amp_core ---------------------------------------------------------------------------------------------
+
+namespace eval amp {
+    variable pair_rows    {{a b b a a b b a a b} {b a a b b a a b b a}}
+    variable pair         {pfet_01v8_lvt 20 0.5}
+    variable sides        {a {vip fn} b {vin fp}}
+    variable mirror       {fp fn fn fp outp outn outn outp xp xn xn xp yp yn yn yp vip vin vin vip
+                           ncd ncm ncm ncd scm vocm vocm scm}
+    variable ports        {vdd vss vip vin outp outn fp fn vbp vbpc scm vocm}
+}
+
+# Devices as {name device w l nf drain gate source body}, w a finger's width, named as in
+# cells/kaht_amp_core.spice; a device split over two rows appears twice with its fingers shared out.
+set amp::devices {
+    {xmlp  pfet_01v8     1  4   1  yp   vbp  vdd vdd}
+    {xmpp  pfet_01v8     8  2   1  xp   vbp  vdd vdd}
+    {xmbp  pfet_01v8     4  2   1  bp1  vbp  vdd vdd}
+    {xmt   pfet_01v8     8  2   10 cs   vbp  vdd vdd}
+    {xmet  pfet_01v8     4  2   1  ccs  vbp  vdd vdd}
+    {xmbc  pfet_01v8_lvt 4  0.5 1  nsb  vbpc bp1 vdd}
+    {xmpn  pfet_01v8     8  2   1  xn   vbp  vdd vdd}
+    {xmln  pfet_01v8     1  4   1  yn   vbp  vdd vdd}
+    {xmqp  pfet_01v8_lvt 16 2   6  outp vbpc xp  vdd}
+    {xme1  pfet_01v8_lvt 8  0.5 2  ncd  scm  ccs ccs}
+    {xme2  pfet_01v8_lvt 8  0.5 2  ncm  vocm ccs ccs}
+    {xmqn  pfet_01v8_lvt 16 2   6  outn vbpc xn  vdd}
+    {xmcp  nfet_01v8     6  1   2  outp yp   fp  vss}
+    {xmgp  nfet_01v8_lvt 10 0.5 2  yp   fp   vss vss}
+    {xmgn  nfet_01v8_lvt 10 0.5 2  yn   fn   vss vss}
+    {xmcn  nfet_01v8     6  1   2  outn yn   fn  vss}
+    {xmed1 nfet_01v8     3  1   1  ncd  ncd  vss vss}
+    {xmed2 nfet_01v8     3  1   1  ncm  ncm  vss vss}
+    {xmsp  nfet_01v8     6  2   8  fp   nsb  vss vss}
+    {xmsd  nfet_01v8     6  2   2  nsb  nsb  vss vss}
+    {xmsn  nfet_01v8     6  2   8  fn   nsb  vss vss}
+    {xmsp  nfet_01v8     6  2   7  fp   nsb  vss vss}
+    {xmsn  nfet_01v8     6  2   7  fn   nsb  vss vss}
+    {xmcsp nfet_01v8     3  1   9  fp   ncm  vss vss}
+    {xmcsn nfet_01v8     3  1   9  fn   ncm  vss vss}
+}
+
+# Rows from the top as the devices' places in the table above; pair stands for one row of the input pair
+set amp::rows {
+    {1 2 3 4 6}
+    {8 9 5 10 11}
+    {12 13 pair 14 15}
+    {16 pair 17}
+    {18 20}
+    {21 19 22}
+    {0 23 24 7}
+}
+
+# One row of the input pair: two-finger units on a shared drain, their sources shared with the next unit, a dummy
+# finger at each end with its gate on cs
+proc amp::pair_row {units} {
+    variable pair
+    variable sides
+    set columns {cs cs}
+    set gates   {cs}
+    foreach unit $units {
+        lassign [dict get $sides $unit] gate drain
+        lappend gates $gate $gate
+        lappend columns $drain cs
+    }
+    lappend gates cs
+    lappend columns cs
+    return [list {*}$pair [llength $gates] $columns $gates cs {fp fn}]
+}
+
+proc draw_kaht_amp_core {} {
+    namespace upvar amp devices devices rows rows pair_rows pair_rows mirror mirror ports ports
+    set drawn {}
+    set pair 0
+    foreach row $rows {
+        set specs {}
+        foreach place $row {
+            if {$place eq "pair"} {
+                lappend specs [amp::pair_row [lindex $pair_rows $pair]]
+                incr pair
+            } else {
+                lappend specs [rows::device {*}[lrange [lindex $devices $place] 1 end]]
+            }
+        }
+        lappend drawn $specs
+    }
+    rows::draw kaht_amp_core $drawn $mirror $ports
+    select top cell
+}
+
 # ---- batch run -------------------------------------------------------------------------------------------------
 
 draw_kaht_pnp
 set units [draw_kaht_rfb]
 set bias_units [draw_kaht_bias]
 draw_kaht_insw
+draw_kaht_amp_core
 file mkdir build/layout
 cd build/layout
-writeall force kaht_pnp kaht_rfb kaht_bias kaht_insw {*}$units {*}$bias_units {*}[lmap {key cell} [array get rows::made] {set cell}]
+writeall force kaht_pnp kaht_rfb kaht_bias kaht_insw kaht_amp_core {*}$units {*}$bias_units {*}[lmap {key cell} [array get rows::made] {set cell}]
 quit -noprompt
