@@ -610,7 +610,7 @@ namespace eval rows {
     variable rise         0.3     ;# metal4 stub width
     variable riser        0.4     ;# metal4 riser width
     variable riser_pitch  0.8
-    variable riser_space  1.5     ;# widest row to the first riser
+    variable riser_space  1.0     ;# widest row to the first riser
 }
 
 # A device as {device w l nf columns gates body up}: columns and gates are the nets of its nf + 1 diffusion
@@ -864,7 +864,8 @@ proc rows::draw {target rows mirror ports} {
     }
     cellname delete scratch
 
-    # Risers: nets in more than one channel, the first of a mirrored pair on the left and its mirror on the right
+    # Risers: nets in more than one channel, mirrored pairs first (the first of a pair on the left), the others on
+    # the side with fewer
     set seen [dict create]
     for {set c 0} {$c <= $count} {incr c} {
         foreach net [dict keys $channel($c)] {dict lappend seen $net $c}
@@ -872,10 +873,21 @@ proc rows::draw {target rows mirror ports} {
     set edge [expr {$widest / 2.0 + $riser_space}]
     set risers [dict create]
     set sides {left 0 right 0}
+    set paired {}
+    set single {}
     foreach net [dict keys $seen] {
-        if {[llength [dict get $seen $net]] < 2 || [dict exists $risers $net]} continue
+        if {[llength [dict get $seen $net]] < 2} continue
         set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
         if {$partner ne "" && [dict exists $seen $partner] && [llength [dict get $seen $partner]] > 1} {
+            lappend paired $net
+        } else {
+            lappend single $net
+        }
+    }
+    foreach net [concat $paired $single] {
+        if {[dict exists $risers $net]} continue
+        set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+        if {$net in $paired} {
             set slot [expr {max([dict get $sides left], [dict get $sides right])}]
             set offset [expr {$edge + $slot * $riser_pitch}]
             dict set risers $net [expr {-$offset}]
