@@ -23,9 +23,10 @@ def fail(message):
 
 # ---- decks and runs ----------------------------------------------------------------------------------------
 
-def deck(name, header, netlist, extra=""):
+def deck(name, header, netlist, extra="", kept=()):
     """A bench deck with the netlist in place of the cells' own files, its other includes made absolute. A rig that
-    names the project's root ($ROOT) is read into the deck, so that the root is filled in there too."""
+    names the project's root ($ROOT) is read into the deck, so that the root is filled in there too. The cells' files
+    named in kept stay in the deck, for cells that the netlist lacks."""
     lines = (BENCHES / name).read_text().replace("$ROOT", str(ROOT)).split("\n")
     netlisted = []
 
@@ -33,7 +34,9 @@ def deck(name, header, netlist, extra=""):
         found = []
         for line in lines:
             match = re.match(r"\.include\s+(\S+)", line)
-            if match and (match[1] == "cells.spice" or match[1].startswith("../cells/")):
+            if match and Path(match[1]).name in kept and match[1].startswith("../cells/"):
+                found.append(f'.include "{(BENCHES / match[1]).resolve()}"')
+            elif match and (match[1] == "cells.spice" or match[1].startswith("../cells/")):
                 if not netlisted:
                     found.append(f'.include "{netlist}"')
                     for level in LEVELS:
