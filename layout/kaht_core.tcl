@@ -828,9 +828,9 @@ proc rows::clear {spans low high} {
 }
 
 # Draw rows (top to bottom, each a list of devices) into target, centred on x = 0. mirror pairs nets that lie on
-# mirrored tracks; ports are labelled in their order. Returns {left bottom right top} of what was drawn and each
-# row's ring boxes.
-proc rows::draw {target rows mirror ports} {
+# mirrored tracks; ports are labelled in their order, and names on one of their tracks. Returns {left bottom right
+# top} of what was drawn and each row's ring boxes.
+proc rows::draw {target rows mirror ports {names {}}} {
     variable track
     variable track_width
     variable first_track
@@ -1013,6 +1013,13 @@ proc rows::draw {target rows mirror ports} {
         }
         port make $number
     }
+    foreach net $names {
+        set key [lindex [array names span *,$net] 0]
+        set y [grid [expr {$top_of([lindex [split $key ,] 0]) - $first_track - $index($key) * $track}]]
+        set x [lindex $span($key) 0]
+        set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $net c metal3
+    }
     set outer [expr {$edge + max([dict get $sides left], [dict get $sides right]) * $riser_pitch}]
     return [list [list [expr {-$outer}] $bottom $outer 0] $boxes]
 }
@@ -1073,6 +1080,7 @@ namespace eval amp {
     variable mirror       {fp fn fn fp outp outn outn outp xp xn xn xp yp yn yn yp vip vin vin vip
                            ncd ncm ncm ncd scm vocm vocm scm}
     variable ports        {vdd vss vip vin outp outn fp fn vbp vbpc scm vocm}
+    variable names        {cs nsb bp1 xp xn yp yn ccs ncd ncm}   ;# inner nets the layout test reads
 }
 
 # Devices as {name device w l nf drain gate source body}, w a finger's width, named as in
@@ -1134,7 +1142,7 @@ proc amp::pair_row {units} {
 }
 
 proc draw_kaht_amp_core {} {
-    namespace upvar amp devices devices rows rows pair_rows pair_rows mirror mirror ports ports
+    namespace upvar amp devices devices rows rows pair_rows pair_rows mirror mirror ports ports names names
     set drawn {}
     set pair 0
     foreach row $rows {
@@ -1149,7 +1157,7 @@ proc draw_kaht_amp_core {} {
         }
         lappend drawn $specs
     }
-    rows::draw kaht_amp_core $drawn $mirror $ports
+    rows::draw kaht_amp_core $drawn $mirror $ports $names
     select top cell
 }
 

@@ -15,7 +15,7 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "layout"
 CASES  = Path(__file__).parent / "cases"
-DRAWN  = ("kaht_pnp", "kaht_rfb", "kaht_bias")
+DRAWN  = ("kaht_pnp", "kaht_rfb", "kaht_bias", "kaht_amp_core")
 
 # ---- rules -----------------------------------------------------------------------------------------------------
 
@@ -29,6 +29,19 @@ SOURCE_ROW   = "D M A B C T C B A M T M A B C T C B A M F D"
 SOURCES      = {"M": "irefi", "A": "e1", "B": "e8", "C": "idac", "T": "ith"}
 FEED         = {"F": "nfd"}
 SOURCE_GATE  = "vbs"
+PAIR         = {"A": "vip", "B": "vin"}
+# Devices mirrored about the amplifier's axis, as the left device's (model, gate, channel nets) and the right's
+MIRRORED     = {
+    "xmsp/xmsn":   (("nfet_01v8", "nsb", {"fp", "vss"}), ("nfet_01v8", "nsb", {"fn", "vss"})),
+    "xmcsp/xmcsn": (("nfet_01v8", "ncm", {"fp", "vss"}), ("nfet_01v8", "ncm", {"fn", "vss"})),
+    "xmcp/xmcn":   (("nfet_01v8", "yp", {"outp", "fp"}), ("nfet_01v8", "yn", {"outn", "fn"})),
+    "xmgp/xmgn":   (("nfet_01v8_lvt", "fp", {"yp", "vss"}), ("nfet_01v8_lvt", "fn", {"yn", "vss"})),
+    "xmlp/xmln":   (("pfet_01v8", "vbp", {"yp", "vdd"}), ("pfet_01v8", "vbp", {"yn", "vdd"})),
+    "xmpp/xmpn":   (("pfet_01v8", "vbp", {"xp", "vdd"}), ("pfet_01v8", "vbp", {"xn", "vdd"})),
+    "xmqp/xmqn":   (("pfet_01v8_lvt", "vbpc", {"outp", "xp"}), ("pfet_01v8_lvt", "vbpc", {"outn", "xn"})),
+    "xme1/xme2":   (("pfet_01v8_lvt", "scm", {"ncd", "ccs"}), ("pfet_01v8_lvt", "vocm", {"ncm", "ccs"})),
+    "xmed1/xmed2": (("nfet_01v8", "ncd", {"ncd", "vss"}), ("nfet_01v8", "ncm", {"ncm", "vss"})),
+}
 
 DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
                       r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
@@ -245,6 +258,70 @@ def bias_misses(devices, unit_um):
     return found
 
 
+# ---- kaht_amp_core ---------------------------------------------------------------------------------------------
+
+def centre(device, unit_um):
+    """A finger's gate centre in um; Magic places a device at its channel's lower left corner."""
+    return (device.x + device.params["l"] / 2) * unit_um, (device.y + device.params["w"] / 2) * unit_um
+
+
+def pair_centroids(devices, unit_um):
+    """Each side's fingers of the input pair and their centroid, each finger weighing its gate area, and what is
+    missing."""
+    found, sides = [], {}
+    for side, gate in PAIR.items():
+        fingers = [device for device in devices if device.model.endswith("pfet_01v8_lvt") and device.nets[0] == gate]
+        if not fingers:
+            found.append(f"no finger of the input pair has its gate on {gate}")
+            continue
+        area = sum(device.params["w"] * device.params["l"] for device in fingers)
+        points = [(centre(device, unit_um), device.params["w"] * device.params["l"]) for device in fingers]
+        sides[side] = (fingers, (sum(x * weight for (x, _), weight in points) / area,
+                                 sum(y * weight for (_, y), weight in points) / area))
+    return sides, found
+
+
+def amp_misses(devices, unit_um):
+    """What the core breaks of the rules: the pair's two sides on one centroid in x and in y, as many fingers a side,
+    a dummy at each end of each of its rows, and the MIRRORED devices' fingers mirrored about the pair's centroid."""
+    sides, found = pair_centroids(devices, unit_um)
+    if found:
+        return found
+    (fingers_a, (xa, ya)), (fingers_b, (xb, yb)) = sides["A"], sides["B"]
+    if len(fingers_a) != len(fingers_b):
+        found.append(f"{len(fingers_a)} fingers on {PAIR['A']} and {len(fingers_b)} on {PAIR['B']}")
+    if abs(xa - xb) > TOLERANCE_UM or abs(ya - yb) > TOLERANCE_UM:
+        found.append(f"the pair's centroids at ({xa:.4f}, {ya:.4f}) um ({PAIR['A']}) and ({xb:.4f}, {yb:.4f}) um ({PAIR['B']})")
+    if len({device.y for device in fingers_a + fingers_b}) < 2:
+        found.append("the input pair lies in one row, so its centroid has no second dimension")
+
+    # dummies: the first and last finger of each row of the pair have gate, source and drain on one net
+    for y in sorted({device.y for device in fingers_a + fingers_b}):
+        row = sorted((device for device in devices if device.model.endswith("pfet_01v8_lvt") and device.y == y
+                      and device.params["w"] == fingers_a[0].params["w"]), key=lambda device: device.x)
+        for end in (row[0], row[-1]):
+            if len(set(end.nets)) != 1:
+                found.append(f"the pair's row at y = {y * unit_um:.3f} um ends in a finger on {sorted(set(end.nets))}, "
+                             f"not a dummy")
+
+    axis = (xa + xb) / 2
+    for name, (left, right) in MIRRORED.items():
+        groups = []
+        for model, gate, channel in (left, right):
+            groups.append(sorted((centre(device, unit_um) for device in devices if device.model.endswith(model)
+                                  and device.model.split("__")[-1] == model and device.nets[0] == gate
+                                  and set(device.nets[1:]) == channel)))
+        if not groups[0] or len(groups[0]) != len(groups[1]):
+            found.append(f"{name}: {len(groups[0])} fingers on the left, {len(groups[1])} on the right")
+            continue
+        mirrored = sorted((2 * axis - x, y) for x, y in groups[1])
+        if any(x > axis for x, _ in groups[0]):
+            found.append(f"{name}: the left device has fingers right of the axis at x = {axis:.3f} um")
+        if any(abs(x0 - x1) > TOLERANCE_UM or abs(y0 - y1) > TOLERANCE_UM for (x0, y0), (x1, y1) in zip(groups[0], mirrored)):
+            found.append(f"{name}: the fingers are not mirrored about the axis at x = {axis:.3f} um")
+    return found
+
+
 # ---- the drawn cells -------------------------------------------------------------------------------------------
 
 def extract(folder, work):
@@ -303,6 +380,40 @@ def test_drawn_sources_are_interleaved(drawn):
     texts, unit_um = drawn
     found = bias_misses(read_devices(texts["kaht_bias"], "pfet"), unit_um)
     assert not found, "kaht_bias: " + "; ".join(found)
+
+
+def test_drawn_amplifier_is_matched(drawn):
+    texts, unit_um = drawn
+    found = amp_misses(read_devices(texts["kaht_amp_core"], "fet"), unit_um)
+    assert not found, "kaht_amp_core: " + "; ".join(found)
+
+
+def amp_case(drawn, change):
+    """The drawn core's extraction with one device line changed, and what the core's rules then find."""
+    texts, unit_um = drawn
+    lines = texts["kaht_amp_core"].split("\n")
+    index = next(index for index, line in enumerate(lines) if change[0](line))
+    lines[index] = change[1](lines[index])
+    return amp_misses(read_devices("\n".join(lines), "fet"), unit_um)
+
+
+def test_pair_finger_on_the_other_gate_is_caught(drawn):
+    """One finger of vip moved onto vin: the sides' centroids part and their finger counts differ."""
+    found = amp_case(drawn, (lambda line: line.startswith("device") and '"vip"' in line,
+                             lambda line: line.replace('"vip"', '"vin"', 1)))
+    assert any("fingers on vip" in line for line in found)
+    assert any("the pair's centroids" in line for line in found)
+
+
+def test_sink_finger_out_of_place_is_caught(drawn):
+    """One finger of xmsp a micron to the left: its device is no longer mirrored about the axis."""
+    def moved(line):
+        words = line.split()
+        words[3], words[5] = str(int(words[3]) - 200), str(int(words[5]) - 200)
+        return " ".join(words)
+
+    found = amp_case(drawn, (lambda line: line.startswith("device") and '"nsb"' in line and '"fp"' in line, moved))
+    assert found == ["xmsp/xmsn: the fingers are not mirrored about the axis at x = 0.000 um"]
 
 
 def test_missing_layout_fails(tmp_path):

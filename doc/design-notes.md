@@ -715,3 +715,37 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   (the wake bench holds the standby current with kaht_tsd in place), and tsd_trip_mc on eight samples at ss_hot
   only. CI of 62399cc then took 30 min 3 s. Trials of ngspice's KLU solver, a larger itl1 and noopiter did
   not shorten the operating points.
+
+## The drawn input switches' well
+
+- Seen: kaht_insw's first layout (Magic DRC) broke nwell.7, a deep n-well within 4.5 um of the inverter's own
+  n-well, and then dnwell.5 and nwell.2a when the inverter's PMOS stood half in the ring's n-well.
+- Cause: the kit's deep n-well keeps every n-well that is not its own 4.5 um away, and a PMOS cell's n-well
+  reaches 0.265 um beyond its ring, wider than the ring's 1.43 um band allowed.
+- Fix: the inverter's PMOS sits wholly outside the deep n-well, 0.3 um from its edge, and the ring's n-well is
+  widened outwards to cover it, so the PMOS ties the ring to vdd. kaht_insw is 295 um^2.
+
+## The drawn rows' spacing rules
+
+- Seen: the first rows of kaht_amp_core and kaht_insw broke met3.6 (the via stack of each rising drain), met1.2
+  (columns 0.44 um apart on an L = 0.15 um device) and nwell.2a (PMOS cells of one body net 1 um apart).
+- Cause: a via2 and via3 stack leaves 0.13 um^2 of metal3 against 0.24; the kit's via1 enclosure drawn across a
+  column is 0.36 um wide; n-wells of one net still keep 1.27 um unless they touch.
+- Fix: each stack has a 0.36 x 0.7 um metal3 pad; a column's via1 has its enclosures drawn along the column;
+  neighbouring PMOS cells on one body net share a joined n-well.
+
+## The input pair's gates shorted to cs
+
+- Seen: LVS of kaht_amp_core's first layout: the ports vip and vin are shorted (to cs as well).
+- Cause: the end dummy's gate bar was tied to the column that it shares with the last unit of the pair, so the
+  bar reached that unit's gate bar.
+- Fix: a gate is tied, or drops, only at a column inside its bar or at the device's own end, never at a column
+  shared with the next bar.
+
+## The core over its area
+
+- Seen: kaht_amp_core's first LVS-clean layout was 8,165 um^2 against 8,000.
+- Cause: the risers of mirrored nets took slots on both sides at once, leaving the left side three deeper than
+  the right, and the tracks were 0.8 um apart.
+- Fix: mirrored risers are placed first, the other nets on the side with fewer; tracks at 0.7 um, risers at
+  0.8 um, 1 um from the widest row. The core is 7,733 um^2.
