@@ -12,6 +12,7 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 import model  # noqa: E402
 import netlist_runs  # noqa: E402
+import probed  # noqa: E402
 import ratio  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -41,6 +42,13 @@ def test_deck_reads_in_a_rig_that_names_the_root():
     assert not [line for line in text.split("\n") if line.startswith(".include") and "whole_rig" in line]
     assert f'.include "{BENCHES / "adc_load.spice"}"' in text.split("\n")
     assert text.count('.include "/run/cells.spice"') == 1
+
+
+def test_deck_keeps_the_files_of_cells_that_the_netlist_lacks():
+    lines = netlist_runs.deck("amp.spice", "", "/run/cells.spice", kept=["kaht_cmp.spice"]).split("\n")
+    assert f'.include "{netlist_runs.ROOT / "cells" / "kaht_cmp.spice"}"' in lines
+    assert lines.count('.include "/run/cells.spice"') == 1
+    assert not [line for line in lines if "../cells/" in line]
 
 
 def test_deck_sets_extra_parameters_just_before_control():
@@ -437,3 +445,52 @@ def test_trip_temperature_follows_the_local_slope():
 def test_trip_temperature_of_a_falling_output_fails():
     with pytest.raises(SystemExit, match="does not rise"):
         model.trip_temperatures([670.0, 660.0, 706.0, 724.0], [670.0, 688.0, 706.0, 724.0])
+
+
+# ---- device probes on the sign-off netlist -----------------------------------------------------------------
+
+SCHEMATIC = """.subckt core a b vdd vss
+xm1 a g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
+xm2 b g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+.ends core
+"""
+DRAWN = """.subckt core a b vdd vss
+X0 a g s vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X1 s g a vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X2 b g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+Cw0 a vss 1f
+.ends core
+"""
+
+
+def drawn_fingers():
+    return probed.fingers(probed.devices(DRAWN, "core"), probed.devices(SCHEMATIC, "core"))
+
+
+def test_fingers_are_found_with_their_orientation():
+    assert drawn_fingers() == {"xm1": [("x0", 1), ("x1", -1)], "xm2": [("x2", 1)]}
+
+
+def test_a_device_that_keeps_its_name_is_its_own_finger():
+    assert probed.fingers(probed.devices(SCHEMATIC, "core"), probed.devices(SCHEMATIC, "core"))["xm1"] == [("xm1", 1)]
+
+
+def test_a_device_missing_from_the_netlist_fails():
+    with pytest.raises(SystemExit, match="no instance of xm1"):
+        probed.fingers(probed.devices(DRAWN.replace("X1 s g a", "X1 s g b").replace("X0 a g s", "X0 b g s"), "core"),
+                       probed.devices(SCHEMATIC, "core"))
+
+
+def test_probes_are_summed_or_averaged_over_the_fingers():
+    text = probed.moved("let g = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]\n"
+                        "let v = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]\n"
+                        "save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]", "xdut", drawn_fingers())
+    gm, vds, save = text.split("\n")
+    assert gm == ("let g = (1 * @m.xdut.x0.msky130_fd_pr__nfet_01v8[gm] + 1 * @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm])")
+    assert vds == ("let v = ((1 * @m.xdut.x0.msky130_fd_pr__nfet_01v8[vds] + -1 * @m.xdut.x1.msky130_fd_pr__nfet_01v8[vds]) / 2)")
+    assert save == "save @m.xdut.x0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.x1.msky130_fd_pr__nfet_01v8[vdsat]"
+
+
+def test_a_probe_of_an_unknown_parameter_fails():
+    with pytest.raises(SystemExit, match="neither summed nor averaged"):
+        probed.moved("let c = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg]", "xdut", drawn_fingers())
