@@ -336,7 +336,7 @@ namespace eval bias {
     variable head         1.0     ;# resistor head's centre beyond l / 2
     variable head_end     2.08    ;# resistor's end beyond l / 2
     variable stub         0.2     ;# metal2 stub width
-    variable track        0.7     ;# metal3 track pitch
+    variable track        0.8     ;# metal3 track pitch
     variable track_width  0.4
     variable first_track  1.2     ;# row bottom to the first track's centre line
     variable resistor_gap 1.5     ;# last track to the resistors' centre line
@@ -602,7 +602,7 @@ namespace eval rows {
     variable gate_rise    {p 0.515 n 0.51}    ;# gate contact above the ring's centre line
     variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
     variable end_via      0.2     ;# a column's via from the diffusion's end
-    variable ring_via     0.25    ;# a ring's via outside the cell's left edge
+    variable ring_via     0.25    ;# a ring's via beyond the cell's outer edge
     variable track        0.7     ;# metal3 track pitch
     variable track_width  0.4
     variable first_track  1.0     ;# row edge to the nearest track's centre line
@@ -727,8 +727,7 @@ proc rows::place {target specs x y} {
             }
         }
 
-        # Gates: fingers of one net in a row share a bar, which is tied to a column of the same net or else
-        # drops from under a rising column between them
+        # gate bars, one for each run of fingers on one net
         set k 0
         while {$k < $nf} {
             set net [lindex $gates $k]
