@@ -749,3 +749,13 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   the right, and the tracks were 0.8 um apart.
 - Fix: mirrored risers are placed first, the other nets on the side with fewer; tracks at 0.7 um, risers at
   0.8 um, 1 um from the widest row. The core is 7,733 um^2.
+
+## kaht_bias moved with the rows' track pitch
+
+- Seen: kaht_core's run after kaht_amp_core was drawn failed threshold_copy at ss_cold (-0.638% against
+  -0.6%, 3 sigma of 20 samples), which had held on the branch's base (-0.536%), and kaht_bias's area read
+  40,988 um^2 in place of 42,393.
+- Cause: the edit that set the rows' metal3 track pitch to 0.7 um changed the same line in kaht_bias's section,
+  so kaht_bias was drawn on 0.7 um tracks; the extraction then lists its devices in another order, and the
+  fixed seeds give each device another draw.
+- Fix: kaht_bias's pitch is 0.8 um again and its drawing equals the base's line for line (timestamps aside).
