@@ -759,3 +759,14 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   so kaht_bias was drawn on 0.7 um tracks; the extraction then lists its devices in another order, and the
   fixed seeds give each device another draw.
 - Fix: kaht_bias's pitch is 0.8 um again and its drawing equals the base's line for line (timestamps aside).
+
+## The amp bench's probes on the extracted core
+
+- Seen: with kaht_amp_core extracted, the amp bench's probes (@m.xdut.xcore.xmip...) name no device, since the
+  extracted netlist numbers its transistors one finger at a time. Once benches/probed.py moved them onto the
+  fingers, the first run at tt read i_out_ua = 0 and i_csink_ua = 1.24 against 4.49 and 11.18 on the schematic.
+- Cause: half of xmqp's fingers and four of xmcsp's nine are drawn with drain and source exchanged, and the
+  script negated their id; ngspice gives id as the channel's current whichever way a finger lies, while vds
+  does change sign.
+- Fix: id is summed as read and only vds is signed by the finger's orientation. Every figure of the bench
+  then equals the schematic's at tt to the printed digits, loop_gain aside (290.12 against 290.14).
