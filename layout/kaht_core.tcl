@@ -901,19 +901,28 @@ proc rows::draw {target rows mirror ports {names {}}} {
         }
     }
 
-    # Tracks: each net's span in a channel, its riser included, on the first free track; a mirrored pair on
-    # one track where their spans keep apart
+    # Tracks: each net's span in a channel, its riser included, on the first free track, the mirrored nets
+    # first; a mirrored pair on one track where their spans keep apart, else on the next free one
     for {set c 0} {$c <= $count} {incr c} {
         set tracks {}
         dict for {net xs} $channel($c) {
             if {[dict exists $risers $net]} {lappend xs [dict get $risers $net]}
             set span($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
+        set order [lmap net [dict keys $mirror] {expr {[dict exists $channel($c) $net] ? $net : [continue]}}]
         foreach net [dict keys $channel($c)] {
+            if {$net ni $order} {lappend order $net}
+        }
+        foreach net $order {
             if {[info exists index($c,$net)]} continue
             set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
             set together [expr {$partner ne "" && [info exists span($c,$partner)] && ![info exists index($c,$partner)]}]
-            if {$together && ![clear [list $span($c,$net)] {*}$span($c,$partner)]} {set together 0}
+            if {$together && ![clear [list $span($c,$net)] {*}$span($c,$partner)]} {
+                set together 0
+                set next $partner
+            } else {
+                set next ""
+            }
             set k 0
             while {1} {
                 set free [clear [lindex $tracks $k] {*}$span($c,$net)]
@@ -929,6 +938,15 @@ proc rows::draw {target rows mirror ports {names {}}} {
             if {$together} {
                 lset tracks $k [concat [lindex $tracks $k] [list $span($c,$partner)]]
                 set index($c,$partner) $k
+            }
+
+            # the partner of an overlapping pair on the next free track
+            if {$next ne ""} {
+                set k [expr {$k + 1}]
+                while {![clear [lindex $tracks $k] {*}$span($c,$next)]} {incr k}
+                while {[llength $tracks] <= $k} {lappend tracks {}}
+                lset tracks $k [concat [lindex $tracks $k] [list $span($c,$next)]]
+                set index($c,$next) $k
             }
         }
         set used($c) [llength $tracks]

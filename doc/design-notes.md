@@ -750,6 +750,16 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
 - Fix: mirrored risers are placed first, the other nets on the side with fewer; tracks at 0.7 um, risers at
   0.8 um, 1 um from the widest row. The core is 7,733 um^2.
 
+## The folding nodes on distant tracks
+
+- Seen: in kaht_amp_core's channel between the input pair's rows, fp took the first track and fn the seventh,
+  so their stubs differed by 4.2 um each, although their tracks and risers were mirrored.
+- Cause: a channel's nets took tracks in the order that the rows named them, and a mirrored pair whose spans
+  overlap was split wherever the first free track fell.
+- Fix: the mirrored nets take their tracks first, and the second of an overlapping pair the next free track.
+  fp and fn now lie on adjacent tracks in every channel; the core is 7,776 um^2. Their extracted wiring is
+  139.6 and 144.8 fF (132.3 and 128.3 before), the difference set by their neighbours rather than their lengths.
+
 ## kaht_bias moved with the rows' track pitch
 
 - Seen: kaht_core's run after kaht_amp_core was drawn failed threshold_copy at ss_cold (-0.638% against
