@@ -1,6 +1,6 @@
 # ==============================================================================
 # kaht_core.tcl
-# Drawn core: PNP centroid array and feedback resistor row
+# Drawn cells: PNPs, feedback row, bias, switches, amplifier core
 # ==============================================================================
 
 # ---- drawing helpers -------------------------------------------------------------------------------------------
@@ -1066,7 +1066,7 @@ proc draw_kaht_insw {} {
         [list space [expr {$well_margin + $inverter_gap - $rows::well_gap}]] \
         [rows::device pfet_01v8 1 0.15 1 calb cal vdd vdd] \
         [rows::device nfet_01v8 0.5 0.15 1 calb cal vss vss]]
-    lassign [rows::draw kaht_insw [list $row] {} $ports] extent boxes
+    lassign [rows::draw kaht_insw [list $row] {} $ports] - boxes
     lassign [lindex $boxes 0] s1 sc - s8 - inverter
 
     # deep n-well, its ring, the strip, and the bridge to the inverter's n-well
