@@ -1,6 +1,6 @@
 # ==============================================================================
 # kaht_core.tcl
-# Drawn core: PNP centroid array and feedback resistor row
+# Drawn cells: PNPs, feedback row, bias, switches, amplifier core
 # ==============================================================================
 
 # ---- drawing helpers -------------------------------------------------------------------------------------------
@@ -797,12 +797,602 @@ proc draw_kaht_bias {} {
     return [lmap {key cell} [array get bias::made] {set cell}]
 }
 
+# ---- device rows -----------------------------------------------------------------------------------------------
+
+# Rows of kit transistors, each in its own guard ring, wired over channels of metal3 tracks. A row's drains rise
+# on metal4 to the channel above it, and its sources, gates and rings drop on metal2 to the channel below, so the
+# two kinds of stub never meet. A net found in more than one channel joins them on a metal4 riser at the side.
+namespace eval rows {
+    variable gap          1.0     ;# ring to ring on one body net
+    variable well_gap     1.9     ;# on two: n-wells 1.27 apart, each 0.265 beyond its ring
+    variable column_space 0.29    ;# finger pitch less l
+    variable gate_rise    {p 0.515 n 0.51}    ;# gate contact above the ring's centre line
+    variable diff_rise    {p 0.835 n 0.785}   ;# diffusion's lower edge above it
+    variable end_via      0.2     ;# a column's via from the diffusion's end
+    variable ring_via     0.25    ;# a ring's via beyond the cell's outer edge
+    variable track        0.7     ;# metal3 track pitch
+    variable track_width  0.4
+    variable first_track  1.0     ;# row edge to the nearest track's centre line
+    variable stub         0.2     ;# metal2 stub width
+    variable rise         0.3     ;# metal4 stub width
+    variable riser        0.4     ;# metal4 riser width
+    variable riser_pitch  0.8
+    variable riser_space  1.0     ;# widest row to the first riser
+}
+
+# A device as {device w l nf columns gates body up}: columns and gates are the nets of its nf + 1 diffusion
+# columns and nf fingers from the left, and up the nets that rise. Sources take the even columns.
+proc rows::device {device w l nf drain gate source body} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $drain : $source}]
+    }
+    return [list $device $w $l $nf $columns [lrepeat $nf $gate] $body [list $drain]]
+}
+
+proc rows::cell {device w l nf} {
+    variable made
+    set key [list $device $w $l $nf]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf $nf \
+            guard 1 topc 0 botc 1 viagb 100]
+    }
+    return $made($key)
+}
+
+proc rows::bbox {cell} {
+    load $cell
+    return [lmap value [property FIXED_BBOX] {expr {$value * 0.005}}]
+}
+
+proc rows::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rows::via {layer x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $layer]
+    set_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${layer}_draw
+}
+
+# 1 if the rank a comes before the rank b, element by element
+proc rows::rank_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-9} {return 1}
+        if {$x > $y + 1e-9} {return 0}
+    }
+    return 0
+}
+
+# Via1 on a diffusion column, its metal enclosures drawn lengthwise so that columns 0.44 apart keep their spacing
+proc rows::column_via {x y} {
+    paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# Each device of a row placed from x with its ring's lower centre line on y; {space d} leaves d um. Devices right
+# of the axis are drawn mirrored. Returns the terminals as {net x y direction shape} and each device's ring box.
+proc rows::place {target specs x y} {
+    variable gap
+    variable well_gap
+    variable column_space
+    variable gate_rise
+    variable diff_rise
+    variable end_via
+    variable ring_via
+    set terminals {}
+    set boxes {}
+    set previous ""
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} {
+            set x [expr {$x + [lindex $spec 1]}]
+            lappend boxes {}
+            continue
+        }
+        lassign $spec device w l nf columns gates body up
+        set type [string index $device 0]
+        set cell [cell $device $w $l $nf]
+        lassign [bbox $cell] left bottom right top
+        set bridge [expr {$previous eq "p $body"}]
+        if {$previous ne ""} {
+            set x [expr {$x + ([lindex $previous 1] ne $body ? $well_gap : $gap)}]
+        }
+        set previous [list $type $body]
+        set centre [grid [expr {$x - $left}]]
+        set x [expr {$centre + $right}]
+        lappend boxes [list [expr {$centre + $left}] $y [expr {$centre + $right}] [expr {$y + $top - $bottom}]]
+        if {$centre > 0.001} {
+            set columns [lreverse $columns]
+            set gates   [lreverse $gates]
+        }
+        load $target
+        getcell $cell child 0 0 parent [um $centre] [um [expr {$y - $bottom}]]
+
+        # n-wells of one net side by side are joined, because apart they would have to keep 1.27 um
+        if {$bridge} {
+            set reach [expr {min($top - $bottom, $previous_height) + 0.265}]
+            paint_box nwell [expr {$previous_right - 0.1}] [expr {$y - 0.265}] [expr {$centre + $left + 0.1}] [expr {$y + $reach}]
+        }
+        set previous_right  [expr {$centre + $right}]
+        set previous_height [expr {$top - $bottom}]
+
+        # columns
+        set pitch [expr {$l + $column_space}]
+        set low   [expr {$y + [dict get $diff_rise $type]}]
+        set high  [expr {$low + $w}]
+        set gate_y [expr {$y + [dict get $gate_rise $type]}]
+        set column_x {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [grid [expr {$centre + ($k - $nf / 2.0) * $pitch}]]
+            lappend column_x $cx
+            set net [lindex $columns $k]
+            if {$net in $up} {
+                lappend terminals [list $net $cx [expr {$high - $end_via}] up column]
+            } else {
+                lappend terminals [list $net $cx [expr {$low + $end_via}] down column]
+            }
+        }
+
+        # gate bars, one for each run of fingers on one net
+        set k 0
+        while {$k < $nf} {
+            set net [lindex $gates $k]
+            set last $k
+            while {$last + 1 < $nf && [lindex $gates $last+1] eq $net} {incr last}
+            set first_x [expr {[lindex $column_x $k] + $pitch / 2.0 - 0.23}]
+            set last_x  [expr {[lindex $column_x $last] + $pitch / 2.0 + 0.23}]
+            set tie ""
+            set drop ""
+            # A tie to a column of the gate's net, else a drop under a rising column: one inside the bar, else at
+            # the device's end, never on a column that the next bar shares; the one nearest the bar's middle, and of
+            # two the nearer to the axis, so that mirrored devices drop at mirrored places
+            set middle [expr {($k + $last + 1) / 2.0}]
+            foreach kind {tie drop} {
+                set best {}
+                for {set c $k} {$c <= $last + 1} {incr c} {
+                    set net_c [lindex $columns $c]
+                    if {$kind eq "tie" ? $net_c ne $net : $net_c ni $up} continue
+                    if {$c > $k && $c <= $last} {
+                        set class 0
+                    } elseif {$c == 0 || $c == $nf} {
+                        set class 1
+                    } else {
+                        continue
+                    }
+                    set rank [list $class [expr {abs($c - $middle)}] [expr {abs([lindex $column_x $c])}]]
+                    if {$best eq "" || [rank_less $rank $best]} {
+                        set best $rank
+                        set $kind $c
+                    }
+                }
+                if {$tie ne ""} break
+            }
+            if {$tie eq "" && $drop eq ""} {error "rows::place: no column for the gates of $net in $device"}
+            set end [expr {$tie ne "" ? $tie : $drop}]
+            set bar_left  [expr {min($first_x, [lindex $column_x $end] - 0.18)}]
+            set bar_right [expr {max($last_x, [lindex $column_x $end] + 0.18)}]
+            paint_box metal1 $bar_left [expr {$gate_y - 0.115}] $bar_right [expr {$gate_y + 0.115}]
+            if {$tie ne ""} {
+                set cx [lindex $column_x $tie]
+                paint_box metal1 [expr {$cx - 0.115}] [expr {$gate_y - 0.115}] [expr {$cx + 0.115}] [expr {$low + 0.05}]
+            } else {
+                lappend terminals [list $net [lindex $column_x $drop] $gate_y down pad]
+            }
+            set k [expr {$last + 1}]
+        }
+
+        # ring, from a via beyond the cell's outer edge
+        set side [expr {$centre > 0.001 ? 1 : -1}]
+        set edge [expr {$centre + ($side > 0 ? $right : $left)}]
+        set via_x [expr {$edge + $side * $ring_via}]
+        paint_box metal1 [expr {min($via_x - 0.18, $edge - 0.3)}] [expr {$y - 0.115}] [expr {max($via_x + 0.18, $edge + 0.3)}] [expr {$y + 0.115}]
+        lappend terminals [list $body $via_x $y down pad]
+    }
+    return [list $terminals $boxes]
+}
+
+# A row's width, as rows::place would draw it
+proc rows::width {specs} {
+    variable gap
+    variable well_gap
+    set width 0
+    set previous ""
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} {
+            set width [expr {$width + [lindex $spec 1]}]
+            continue
+        }
+        lassign $spec device w l nf columns gates body
+        lassign [bbox [cell $device $w $l $nf]] left bottom right top
+        if {$previous ne ""} {
+            set width [expr {$width + ($previous ne $body ? $well_gap : $gap)}]
+        }
+        set previous $body
+        set width [expr {$width + $right - $left}]
+    }
+    return $width
+}
+
+proc rows::height {specs} {
+    set height 0
+    foreach spec $specs {
+        if {[lindex $spec 0] eq "space"} continue
+        lassign $spec device w l nf
+        lassign [bbox [cell $device $w $l $nf]] left bottom right top
+        set height [expr {max($height, $top - $bottom)}]
+    }
+    return $height
+}
+
+# 1 if the span low..high keeps a track's margin from every span on a track
+proc rows::clear {spans low high} {
+    foreach span $spans {
+        if {$low <= [lindex $span 1] + 1.0 && $high >= [lindex $span 0] - 1.0} {return 0}
+    }
+    return 1
+}
+
+# Draw rows (top to bottom, each a list of devices) into target, centred on x = 0. mirror pairs nets that lie on
+# mirrored tracks; ports are labelled in their order, and names on one of their tracks. Returns {left bottom right
+# top} of what was drawn and each row's ring boxes.
+proc rows::draw {target rows mirror ports {names {}}} {
+    variable track
+    variable track_width
+    variable first_track
+    variable stub
+    variable rise
+    variable riser
+    variable riser_pitch
+    variable riser_space
+    load $target
+    box values 0 0 0 0
+
+    # rows placed at y = 0 first, to find the channels' nets; channel r lies above row r
+    set widest 0
+    foreach specs $rows {
+        set widest [expr {max($widest, [width $specs])}]
+    }
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} {set channel($c) [dict create]}
+    set row 0
+    foreach specs $rows {
+        set height($row) [height $specs]
+        set width [width $specs]
+        set start [grid [expr {-$width / 2.0}]]
+        foreach terminal [lindex [place scratch $specs $start 0] 0] {
+            lassign $terminal net x y direction
+            set c [expr {$direction eq "up" ? $row : $row + 1}]
+            dict lappend channel($c) $net $x
+        }
+        set start_x($row) $start
+        incr row
+    }
+    cellname delete scratch
+
+    # Risers: nets in more than one channel, mirrored pairs first (the first of a pair on the left), the others on
+    # the side with fewer
+    set seen [dict create]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach net [dict keys $channel($c)] {dict lappend seen $net $c}
+    }
+    set edge [expr {$widest / 2.0 + $riser_space}]
+    set risers [dict create]
+    set sides {left 0 right 0}
+    set paired {}
+    set single {}
+    foreach net [dict keys $seen] {
+        if {[llength [dict get $seen $net]] < 2} continue
+        set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+        if {$partner ne "" && [dict exists $seen $partner] && [llength [dict get $seen $partner]] > 1} {
+            lappend paired $net
+        } else {
+            lappend single $net
+        }
+    }
+    foreach net [concat $paired $single] {
+        if {[dict exists $risers $net]} continue
+        set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+        if {$net in $paired} {
+            set slot [expr {max([dict get $sides left], [dict get $sides right])}]
+            set offset [expr {$edge + $slot * $riser_pitch}]
+            dict set risers $net [expr {-$offset}]
+            dict set risers $partner $offset
+            dict set sides left [expr {$slot + 1}]
+            dict set sides right [expr {$slot + 1}]
+        } else {
+            set side [expr {[dict get $sides left] <= [dict get $sides right] ? "left" : "right"}]
+            set offset [expr {$edge + [dict get $sides $side] * $riser_pitch}]
+            dict set risers $net [expr {$side eq "left" ? -$offset : $offset}]
+            dict incr sides $side
+        }
+    }
+
+    # Tracks: each net's span in a channel, its riser included, on the first free track, the mirrored nets
+    # first; a mirrored pair on one track where their spans keep apart, else on the next free one
+    for {set c 0} {$c <= $count} {incr c} {
+        set tracks {}
+        dict for {net xs} $channel($c) {
+            if {[dict exists $risers $net]} {lappend xs [dict get $risers $net]}
+            set span($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set order [lmap net [dict keys $mirror] {expr {[dict exists $channel($c) $net] ? $net : [continue]}}]
+        foreach net [dict keys $channel($c)] {
+            if {$net ni $order} {lappend order $net}
+        }
+        foreach net $order {
+            if {[info exists index($c,$net)]} continue
+            set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+            set together [expr {$partner ne "" && [info exists span($c,$partner)] && ![info exists index($c,$partner)]}]
+            if {$together && ![clear [list $span($c,$net)] {*}$span($c,$partner)]} {
+                set together 0
+                set next $partner
+            } else {
+                set next ""
+            }
+            set k 0
+            while {1} {
+                set free [clear [lindex $tracks $k] {*}$span($c,$net)]
+                if {$together} {
+                    set free [expr {$free && [clear [concat [lindex $tracks $k] [list $span($c,$net)]] {*}$span($c,$partner)]}]
+                }
+                if {$free} break
+                incr k
+            }
+            while {[llength $tracks] <= $k} {lappend tracks {}}
+            lset tracks $k [concat [lindex $tracks $k] [list $span($c,$net)]]
+            set index($c,$net) $k
+            if {$together} {
+                lset tracks $k [concat [lindex $tracks $k] [list $span($c,$partner)]]
+                set index($c,$partner) $k
+            }
+
+            # the partner of an overlapping pair on the next free track
+            if {$next ne ""} {
+                set k [expr {$k + 1}]
+                while {![clear [lindex $tracks $k] {*}$span($c,$next)]} {incr k}
+                while {[llength $tracks] <= $k} {lappend tracks {}}
+                lset tracks $k [concat [lindex $tracks $k] [list $span($c,$next)]]
+                set index($c,$next) $k
+            }
+        }
+        set used($c) [llength $tracks]
+    }
+
+    # heights from the top: channel, row, channel, ...
+    set y 0
+    for {set c 0} {$c <= $count} {incr c} {
+        set top_of($c) $y
+        set y [expr {$y - 2 * $first_track - max($used($c) - 1, 0) * $track}]
+        if {$c < $count} {
+            set row_top($c) [grid $y]
+            set y [expr {$y - $height($c)}]
+        }
+    }
+    set bottom $y
+
+    # rows, stubs and tracks
+    set boxes {}
+    for {set row 0} {$row < $count} {incr row} {
+        set base [grid [expr {$row_top($row) - $height($row)}]]
+        lassign [place $target [lindex $rows $row] $start_x($row) $base] terminals found
+        lappend boxes $found
+        foreach terminal $terminals {
+            lassign $terminal net x ty direction shape
+            set c [expr {$direction eq "up" ? $row : $row + 1}]
+            set track_y [grid [expr {$top_of($c) - $first_track - $index($c,$net) * $track}]]
+            if {$shape eq "column"} {
+                column_via $x $ty
+            } else {
+                via via1 $x $ty
+            }
+            if {$direction eq "up"} {
+                via via2 $x $ty
+                via via3 $x $ty
+                paint_box metal3 [expr {$x - 0.18}] [expr {$ty - 0.35}] [expr {$x + 0.18}] [expr {$ty + 0.35}]
+                paint_box metal4 [expr {$x - $rise / 2}] $ty [expr {$x + $rise / 2}] $track_y
+                via via3 $x $track_y
+            } else {
+                paint_box metal2 [expr {$x - $stub / 2}] $track_y [expr {$x + $stub / 2}] $ty
+                via via2 $x $track_y
+            }
+        }
+    }
+    set half [expr {$track_width / 2}]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach key [array names span $c,*] {
+            set net [lindex [split $key ,] 1]
+            lassign $span($key) low high
+            set track_y [grid [expr {$top_of($c) - $first_track - $index($key) * $track}]]
+            paint_box metal3 [expr {$low - 0.3}] [expr {$track_y - $half}] [expr {$high + 0.3}] [expr {$track_y + $half}]
+            dict lappend levels $net $track_y
+            if {[dict exists $risers $net]} {
+                via via3 [dict get $risers $net] $track_y
+            }
+        }
+    }
+    dict for {net x} $risers {
+        set ys [dict get $levels $net]
+        paint_box metal4 [expr {$x - $riser / 2}] [tcl::mathfunc::min {*}$ys] [expr {$x + $riser / 2}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # ports on their riser's top, or on their track's left end
+    set number 0
+    foreach net $ports {
+        incr number
+        set ys [dict get $levels $net]
+        set y [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $risers $net]} {
+            set x [dict get $risers $net]
+            set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            label $net c metal4
+        } else {
+            foreach key [array names span *,$net] {
+                if {[grid [expr {$top_of([lindex [split $key ,] 0]) - $first_track - $index($key) * $track}]] == $y} {
+                    set x [lindex $span($key) 0]
+                }
+            }
+            set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            label $net c metal3
+        }
+        port make $number
+    }
+    foreach net $names {
+        set key [lindex [array names span *,$net] 0]
+        set y [grid [expr {$top_of([lindex [split $key ,] 0]) - $first_track - $index($key) * $track}]]
+        set x [lindex $span($key) 0]
+        set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $net c metal3
+    }
+    set outer [expr {$edge + max([dict get $sides left], [dict get $sides right]) * $riser_pitch}]
+    return [list [list [expr {-$outer}] $bottom $outer 0] $boxes]
+}
+
+# ---- kaht_insw -------------------------------------------------------------------------------------------------
+
+namespace eval insw {
+    variable switch       {nfet_01v8_lvt 5 0.5 4}
+    variable well_margin  1.5     ;# switch ring to the deep n-well's edge: the ring's n-well reaches 1.03 in
+    variable ring         1.43    ;# the deep n-well's n-well ring, 0.4 of it outside
+    variable strip        0.84    ;# n-well between the two isolated p-wells
+    variable inverter_gap 0.3     ;# deep n-well's edge to the inverter's PMOS ring, all of it outside
+    variable ports        {vdd vss cal e1 e8 sp sn}
+}
+
+# The switches in a deep n-well, the two on e1 in one isolated p-well and the one on e8 in another, an n-well
+# strip between them. The inverter's PMOS sits in the ring's n-well, widened outside the deep n-well, and ties it
+# to vdd, since an n-well of its own would have to keep 4.5 um from the deep n-well.
+proc draw_kaht_insw {} {
+    namespace upvar insw switch switch well_margin well_margin ring ring strip strip inverter_gap inverter_gap \
+        ports ports
+    set row [list \
+        [rows::device {*}$switch sp vdd e1 e1] \
+        [rows::device {*}$switch sn cal e1 e1] \
+        {space 0.6} \
+        [rows::device {*}$switch sn calb e8 e8] \
+        [list space [expr {$well_margin + $inverter_gap - $rows::well_gap}]] \
+        [rows::device pfet_01v8 1 0.15 1 calb cal vdd vdd] \
+        [rows::device nfet_01v8 0.5 0.15 1 calb cal vss vss]]
+    lassign [rows::draw kaht_insw [list $row] {} $ports] - boxes
+    lassign [lindex $boxes 0] s1 sc - s8 - inverter
+
+    # deep n-well, its ring, the strip, and the bridge to the inverter's n-well
+    set left   [expr {[lindex $s1 0] - $well_margin}]
+    set bottom [expr {[lindex $s1 1] - $well_margin}]
+    set right  [expr {[lindex $s8 2] + $well_margin}]
+    set top    [expr {[lindex $s1 3] + $well_margin}]
+    tech unlock *
+    paint_box dnwell $left $bottom $right $top
+    set outer [expr {$ring - 1.03}]
+    set inner [expr {$ring - $outer}]
+    paint_box nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$left + $inner}] [expr {$top + $outer}]
+    paint_box nwell [expr {$right - $inner}] [expr {$bottom - $outer}] [expr {[lindex $inverter 2] + 0.265}] [expr {$top + $outer}]
+    paint_box nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$right + $outer}] [expr {$bottom + $inner}]
+    paint_box nwell [expr {$left - $outer}] [expr {$top - $inner}] [expr {$right + $outer}] [expr {$top + $outer}]
+    set middle [expr {([lindex $sc 2] + [lindex $s8 0]) / 2.0}]
+    paint_box nwell [expr {$middle - $strip / 2}] $bottom [expr {$middle + $strip / 2}] $top
+    tech revert
+    select top cell
+}
+
+# ---- kaht_amp_core ---------------------------------------------------------------------------------------------
+
+namespace eval amp {
+    variable pair_rows    {{a b b a a b b a a b} {b a a b b a a b b a}}
+    variable pair         {pfet_01v8_lvt 20 0.5}
+    variable sides        {a {vip fn} b {vin fp}}
+    variable mirror       {fp fn fn fp outp outn outn outp xp xn xn xp yp yn yn yp vip vin vin vip
+                           ncd ncm ncm ncd scm vocm vocm scm}
+    variable ports        {vdd vss vip vin outp outn fp fn vbp vbpc scm vocm}
+    variable names        {cs nsb bp1 xp xn yp yn ccs ncd ncm}   ;# inner nets the layout test reads
+}
+
+# Devices as {name device w l nf drain gate source body}, w a finger's width, named as in
+# cells/kaht_amp_core.spice; a device split over two rows appears twice with its fingers shared out.
+set amp::devices {
+    {xmlp  pfet_01v8     1  4   1  yp   vbp  vdd vdd}
+    {xmpp  pfet_01v8     8  2   1  xp   vbp  vdd vdd}
+    {xmbp  pfet_01v8     4  2   1  bp1  vbp  vdd vdd}
+    {xmt   pfet_01v8     8  2   10 cs   vbp  vdd vdd}
+    {xmet  pfet_01v8     4  2   1  ccs  vbp  vdd vdd}
+    {xmbc  pfet_01v8_lvt 4  0.5 1  nsb  vbpc bp1 vdd}
+    {xmpn  pfet_01v8     8  2   1  xn   vbp  vdd vdd}
+    {xmln  pfet_01v8     1  4   1  yn   vbp  vdd vdd}
+    {xmqp  pfet_01v8_lvt 16 2   6  outp vbpc xp  vdd}
+    {xme1  pfet_01v8_lvt 8  0.5 2  ncd  scm  ccs ccs}
+    {xme2  pfet_01v8_lvt 8  0.5 2  ncm  vocm ccs ccs}
+    {xmqn  pfet_01v8_lvt 16 2   6  outn vbpc xn  vdd}
+    {xmcp  nfet_01v8     6  1   2  outp yp   fp  vss}
+    {xmgp  nfet_01v8_lvt 10 0.5 2  yp   fp   vss vss}
+    {xmgn  nfet_01v8_lvt 10 0.5 2  yn   fn   vss vss}
+    {xmcn  nfet_01v8     6  1   2  outn yn   fn  vss}
+    {xmed1 nfet_01v8     3  1   1  ncd  ncd  vss vss}
+    {xmed2 nfet_01v8     3  1   1  ncm  ncm  vss vss}
+    {xmsp  nfet_01v8     6  2   8  fp   nsb  vss vss}
+    {xmsd  nfet_01v8     6  2   2  nsb  nsb  vss vss}
+    {xmsn  nfet_01v8     6  2   8  fn   nsb  vss vss}
+    {xmsp  nfet_01v8     6  2   7  fp   nsb  vss vss}
+    {xmsn  nfet_01v8     6  2   7  fn   nsb  vss vss}
+    {xmcsp nfet_01v8     3  1   9  fp   ncm  vss vss}
+    {xmcsn nfet_01v8     3  1   9  fn   ncm  vss vss}
+}
+
+# Rows from the top as the devices' places in the table above; pair stands for one row of the input pair
+set amp::rows {
+    {1 2 3 4 6}
+    {8 9 5 10 11}
+    {12 13 pair 14 15}
+    {16 pair 17}
+    {18 20}
+    {21 19 22}
+    {0 23 24 7}
+}
+
+# One row of the input pair: two-finger units on a shared drain, their sources shared with the next unit, a dummy
+# finger at each end with its gate on cs
+proc amp::pair_row {units} {
+    variable pair
+    variable sides
+    set columns {cs cs}
+    set gates   {cs}
+    foreach unit $units {
+        lassign [dict get $sides $unit] gate drain
+        lappend gates $gate $gate
+        lappend columns $drain cs
+    }
+    lappend gates cs
+    lappend columns cs
+    return [list {*}$pair [llength $gates] $columns $gates cs {fp fn}]
+}
+
+proc draw_kaht_amp_core {} {
+    namespace upvar amp devices devices rows rows pair_rows pair_rows mirror mirror ports ports names names
+    set drawn {}
+    set pair 0
+    foreach row $rows {
+        set specs {}
+        foreach place $row {
+            if {$place eq "pair"} {
+                lappend specs [amp::pair_row [lindex $pair_rows $pair]]
+                incr pair
+            } else {
+                lappend specs [rows::device {*}[lrange [lindex $devices $place] 1 end]]
+            }
+        }
+        lappend drawn $specs
+    }
+    rows::draw kaht_amp_core $drawn $mirror $ports $names
+    select top cell
+}
+
 # ---- batch run -------------------------------------------------------------------------------------------------
 
 draw_kaht_pnp
 set units [draw_kaht_rfb]
 set bias_units [draw_kaht_bias]
+draw_kaht_insw
+draw_kaht_amp_core
 file mkdir build/layout
 cd build/layout
-writeall force kaht_pnp kaht_rfb kaht_bias {*}$units {*}$bias_units
+writeall force kaht_pnp kaht_rfb kaht_bias kaht_insw kaht_amp_core {*}$units {*}$bias_units {*}[lmap {key cell} [array get rows::made] {set cell}]
 quit -noprompt

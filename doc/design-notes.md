@@ -803,3 +803,68 @@ Every attempt keeps the master's and the copy's gate area, which the threshold c
    bias bench), which would move every L = 2 branch.
 
 The array of L = 20 units is kept at 24,825 um^2, and its area stands open against the budget.
+
+## The drawn input switches' well
+
+- Seen: kaht_insw's first layout (Magic DRC) broke nwell.7, a deep n-well within 4.5 um of the inverter's own
+  n-well, and then dnwell.5 and nwell.2a when the inverter's PMOS stood half in the ring's n-well.
+- Cause: the kit's deep n-well keeps every n-well that is not its own 4.5 um away, and a PMOS cell's n-well
+  reaches 0.265 um beyond its ring, wider than the ring's 1.43 um band allowed.
+- Fix: the inverter's PMOS sits wholly outside the deep n-well, 0.3 um from its edge, and the ring's n-well is
+  widened outwards to cover it, so the PMOS ties the ring to vdd. kaht_insw is 295 um^2.
+
+## The drawn rows' spacing rules
+
+- Seen: the first rows of kaht_amp_core and kaht_insw broke met3.6 (the via stack of each rising drain), met1.2
+  (columns 0.44 um apart on an L = 0.15 um device) and nwell.2a (PMOS cells of one body net 1 um apart).
+- Cause: a via2 and via3 stack leaves 0.13 um^2 of metal3 against 0.24; the kit's via1 enclosure drawn across a
+  column is 0.36 um wide; n-wells of one net still keep 1.27 um unless they touch.
+- Fix: each stack has a 0.36 x 0.7 um metal3 pad; a column's via1 has its enclosures drawn along the column;
+  neighbouring PMOS cells on one body net share a joined n-well.
+
+## The input pair's gates shorted to cs
+
+- Seen: LVS of kaht_amp_core's first layout: the ports vip and vin are shorted (to cs as well).
+- Cause: the end dummy's gate bar was tied to the column that it shares with the last unit of the pair, so the
+  bar reached that unit's gate bar.
+- Fix: a gate is tied, or drops, only at a column inside its bar or at the device's own end, never at a column
+  shared with the next bar.
+
+## The core over its area
+
+- Seen: kaht_amp_core's first LVS-clean layout was 8,165 um^2 against 8,000.
+- Cause: the risers of mirrored nets took slots on both sides at once, leaving the left side three deeper than
+  the right, and the tracks were 0.8 um apart.
+- Fix: mirrored risers are placed first, the other nets on the side with fewer; tracks at 0.7 um, risers at
+  0.8 um, 1 um from the widest row. The core is 7,733 um^2.
+
+## The folding nodes on distant tracks
+
+- Seen: in kaht_amp_core's channel between the input pair's rows, fp took the first track and fn the seventh,
+  so their stubs differed by 4.2 um each, although their tracks and risers were mirrored.
+- Cause: a channel's nets took tracks in the order that the rows named them, and a mirrored pair whose spans
+  overlap was split wherever the first free track fell.
+- Fix: the mirrored nets take their tracks first, and the second of an overlapping pair the next free track.
+  fp and fn now lie on adjacent tracks in every channel; the core is 7,776 um^2. Their extracted wiring is
+  139.6 and 144.8 fF (132.3 and 128.3 before), the difference set by their neighbours rather than their lengths.
+
+## kaht_bias moved with the rows' track pitch
+
+- Seen: kaht_core's run after kaht_amp_core was drawn failed threshold_copy at ss_cold (-0.638% against
+  -0.6%, 3 sigma of 20 samples), which had held on the branch's base (-0.536%), and kaht_bias's area read
+  40,988 um^2 in place of 42,393.
+- Cause: the edit that set the rows' metal3 track pitch to 0.7 um changed the same line in kaht_bias's section,
+  so kaht_bias was drawn on 0.7 um tracks; the extraction then lists its devices in another order, and the
+  fixed seeds give each device another draw.
+- Fix: kaht_bias's pitch is 0.8 um again and its drawing equals the base's line for line (timestamps aside).
+
+## The amp bench's probes on the extracted core
+
+- Seen: with kaht_amp_core extracted, the amp bench's probes (@m.xdut.xcore.xmip...) name no device, since the
+  extracted netlist numbers its transistors one finger at a time. Once benches/probed.py moved them onto the
+  fingers, the first run at tt read i_out_ua = 0 and i_csink_ua = 1.24 against 4.49 and 11.18 on the schematic.
+- Cause: half of xmqp's fingers and four of xmcsp's nine are drawn with drain and source exchanged, and the
+  script negated their id; ngspice gives id as the channel's current whichever way a finger lies, while vds
+  does change sign.
+- Fix: id is summed as read and only vds is signed by the finger's orientation. Every figure of the bench
+  then equals the schematic's at tt to the printed digits, loop_gain aside (290.12 against 290.14).
