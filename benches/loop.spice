@@ -28,9 +28,9 @@ xpnp e1 e8 0 kaht_pnp
 xinsw vdd 0 cal_i e1 e8 sp sn kaht_insw
 xrfb sp sn vip vin outp outn 0 kaht_rfb
 xvocm vdd 0 vocm kaht_vocm
-xcore vdd 0 vip vin oap oan fp fn vbp vbpc scm vocm kaht_amp_core
+xcore vdd 0 vip vin oap oan fp fn vbp vbpc scm sref kaht_amp_core
 xpr oap oan outp outn kaht_tian
-xfb vip vin outp outn scm 0 kaht_amp_fb
+xfb vdd 0 vip vin outp outn vocm vbn scm sref kaht_amp_fb
 xdac vdd 0 idac fp fn b5_i b4_i b3_i b2_i b1_i b0_i half_i vbp vbpc vbn vbnc kaht_dac
 xcmp vdd 0 outp outn cmp_clk_i q vbn vbnc kaht_cmp
 xtsd vdd 0 en outp outn vocm ith th1_i th0_i hys_i trip_a vbp vbpc vbn vbnc kaht_tsd

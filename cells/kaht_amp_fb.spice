@@ -1,43 +1,52 @@
 * ==============================================================================
 * kaht_amp_fb.spice
-* C2 and resistive CM sense of the amplifier
+* C2 and the gate-loading CM sense of the amplifier
 * ==============================================================================
-.subckt kaht_amp_fb vip vin outp outn scm vss
+.subckt kaht_amp_fb vdd vss vip vin outp outn vocm vbn scm sref
 
 * ---- C2 ----------------------------------------------------------------------------------------------------
 * 0.51 pF across each R2, 31 kHz closed-loop bandwidth
 xc2p vip outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc2n vin outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* ---- CM sense ----------------------------------------------------------------------------------------------
-* 40 MOhm a side for the loop gain at ss_hot. Each string's body, the n-well under it, is tied to the output
-* that drives the string, because its poly capacitance to a well on vss made the CM sense dip near 10 kHz.
-xrsp0 outp rsp1 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp1 rsp1 rsp2 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp2 rsp2 rsp3 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp3 rsp3 rsp4 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp4 rsp4 rsp5 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp5 rsp5 rsp6 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp6 rsp6 rsp7 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp7 rsp7 rsp8 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp8 rsp8 rsp9 outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsp9 rsp9 scm outp sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn0 outn rsn1 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn1 rsn1 rsn2 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn2 rsn2 rsn3 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn3 rsn3 rsn4 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn4 rsn4 rsn5 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn5 rsn5 rsn6 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn6 rsn6 rsn7 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn7 rsn7 rsn8 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn8 rsn8 rsn9 outn sky130_fd_pr__res_high_po w=0.35 l=4150
-xrsn9 rsn9 scm outn sky130_fd_pr__res_high_po w=0.35 l=4150
-* 0.51 pF across each string
-xcsp outp scm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcsn outn scm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* ---- followers ---------------------------------------------------------------------------------------------
+* Native devices at 1 uA, VGS +0.12 V at ss_cold and -0.02 V at ss_hot, so the low output at 0.41 V leaves
+* its sink in saturation and the high one at 1.21 V leaves the follower 0.4 V. L = 0.6 keeps the reference
+* low enough for the error amplifier's tail at ss_cold, and four fingers hold its share of the output CM's
+* spread under mismatch. The vocm follower gives the reference the same VGS and body effect.
+xfp vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
+xfn vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
+xfr vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
 
-* ---- estimated well junctions ------------------------------------------------------------------------------
-* about 30000 um^2 and 700 um a well
-cwsp outp vss 2.5p
-cwsn outn vss 2.5p
+* ---- sinks -------------------------------------------------------------------------------------------------
+* 1 uA each, a fifth of vbn's unit
+xkp fsp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkn fsn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkr sref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* ---- divider -----------------------------------------------------------------------------------------------
+* 1 MOhm a side, so the low follower keeps 60% of its current at 0.8 V differential
+xrdp0 fsp rdp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp1 rdp_1 rdp_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp2 rdp_2 rdp_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp3 rdp_3 rdp_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp4 rdp_4 rdp_5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp5 rdp_5 rdp_6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp6 rdp_6 rdp_7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp7 rdp_7 rdp_8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp8 rdp_8 rdp_9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdp9 rdp_9 scm vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn0 fsn rdn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn1 rdn_1 rdn_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn2 rdn_2 rdn_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn3 rdn_3 rdn_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn4 rdn_4 rdn_5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn5 rdn_5 rdn_6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn6 rdn_6 rdn_7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn7 rdn_7 rdn_8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn8 rdn_8 rdn_9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdn9 rdn_9 scm vss sky130_fd_pr__res_high_po w=0.35 l=100
+* 0.25 pF across each half against the divider's pole
+xcdp fsp scm sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcdn fsn scm sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends kaht_amp_fb

@@ -262,41 +262,50 @@ share of 2.6-3.75 uA through xmcsp and xmcsn, which is 11-15 uA a side over the 
 large so that the error amplifier's split, and with it the output CM, moves little with the corner and with
 the DAC's total current. The sinks are not biased from vbn, because its density (2.5 uA per square, Vdsat
 0.18-0.23 V) needs more than the folding node holds at ff_hot (0.26 V). L = 2 halves the copy error from the
-drain voltages. The local diode is fed by a cascoded 3 uA copy of vbp and vbpc (one 4 um finger). vbn and vbnc
-are ports of kaht_amp but are not used.
+drain voltages. The local diode is fed by a cascoded 3 uA copy of vbp and vbpc (one 4 um finger). vbn feeds the
+CM sense's sinks in kaht_amp_fb, and vbnc is not used.
 
 The CMFB error amplifier has a 3 uA tail (one 4 um finger of vbp) and an lvt PMOS pair with its n-well on its
-source, at W/L = 32 and L = 0.5. Its VSG is about 0.6 V at ss_cold, so the tail keeps 60 mV over Vdsat with
-vocm at 0.81 V, and the small gate keeps the capacitance on scm low against the 0.51 pF sense capacitors. The
+source, at W/L = 32 and L = 0.5. Its VSG is about 0.6 V at ss_cold, so the tail keeps 0.2 V over Vdsat with
+its reference sref at 0.69 V, and the small gate keeps the capacitance on scm low. The
 NMOS diode loads have the sinks' density at L = 1, and W = 3 keeps the gate area on ncm small, which places its
 pole near 20 MHz. When the output CM rises, scm rises, more current flows in xme2 and ncm, the sinks pull
 harder and the outputs come down. The controlled sinks are nine times the diode at L = 1 and cover 0 to 27 uA a
 side over the CMFB's range. Over the corners the diodes split the 3 uA within about 1.2:1, which holds the
-output CM within about 10 mV of vocm with kaht_dac and within 20 mV with the benches' stand-in. vocm = vdd/2
-comes from two equal 4.9 MOhm res_high_po strings (0.18 uA) with 0.2 pF to each rail.
+output CM within about 10 mV of vocm with kaht_dac and within 20 mV with the benches' stand-in. The error
+amplifier compares scm with sref, both from kaht_amp_fb's followers.
 
 The supply current is 67 uA at 10 uA per bias unit, against a budget of 80 uA. It is made up of the tail
 (50 uA), the output branches (2 x 5 uA), the CMFB (3 uA), the sink bias (3 uA), the boosters (2 x 0.5 uA) and
-the vocm divider (0.2 uA). Junction areas and perimeters follow the finger count (W/nf a finger, 0.29 um
+the vocm divider (0.7 uA), and the CM sense's followers draw 3 uA more. Junction areas and perimeters follow the finger count (W/nf a finger, 0.29 um
 diffusions). The estimated wire loads stand for the outputs' run of about 300 um to the ADC's pins and the
 folding nodes' run of about 100 um to the DAC.
 
 ### kaht_amp_fb
 
-CM sensing is resistive, because a differential-pair CMFB switches off at +/- 0.36 V a side. Two strings of
-res_high_po, each ten units of W 0.35, L 4150 (4.04 MOhm a unit, 40 MOhm a string) with 0.51 pF across it,
-average the outputs into scm for the error amplifier in kaht_amp_core. The strings load the outputs
-differentially. Beside R1 + R2 (10.3-12.8 MOhm) and a gm1 of 0.34-0.43 mS at 125 C, 10 MOhm strings would
-hold the loop gain under 220. 29 MOhm left it at 217 at ss_hot and 40 MOhm gives 230 (see "Amplifier loop
-gain at ss_hot" above).
+The CM sense loads the outputs with gates only, because any resistive load on the folded cascode's outputs
+cuts the loop gain, and strings large enough not to (2 x 40 MOhm) took about 80,000 um^2. A differential pair of
+one type cannot follow outputs that swing 0.36 V either side of vocm at 125 C (0.40 V budgeted), so each
+output drives a native follower, sky130_fd_pr__nfet_03v3_nvt, whose threshold is near zero. The two followers'
+sources drive a divider of res_high_po whose midpoint scm is the sensed common mode, and a third follower on
+vocm gives the error amplifier's other input, sref, the same VGS and body effect. The core's port vocm is
+joined to sref in kaht_amp, so kaht_amp_core is unchanged. The sinks are vbn copies at a fifth of its unit
+(W 1, L 5, 1 uA), and vbn falls to vss with en low.
 
-Each string lies in an n-well tied to its own output through the resistor's body terminal, so its 1-2 pF of
-poly capacitance is bootstrapped and the CM sense gain stays flat (0.98) to 100 MHz. With the wells on vss
-the gain dipped to 0.55 near 10 kHz, and the output CM took 60-70 us to settle after power-up (see "Amplifier
-(kaht_amp), first cut" above). The junction of each well to the substrate is estimated at 2.5 pF, from about
-30000 um^2 and 700 um at 0.09 fF/um^2 and 0.58 fF/um (the kit's pnp_05v5 cjc) and 0.8-1.2 V of reverse bias.
+Each follower carries 1 uA and each half of the divider is 1 MOhm (ten units of W 0.35, L 100). The divider
+draws the outputs' difference over 2 MOhm from the low follower, so at 0.8 V differential the low follower
+keeps 60% of its current. The followers are four fingers of W 1 at L 0.6, where VGS is +0.12 V at ss_cold and
+-0.02 V at ss_hot in the kit's continuous models. Every follower's source therefore stays near its gate: the
+low sink keeps about 0.19 V over its Vdsat at ss_cold, the high follower about 0.4 V at ss_hot, and sref sits
+low enough for the error amplifier's tail at ss_cold. A MIM capacitor of 0.25 pF across each half of the divider
+keeps the sensed common mode flat where the divider's own RC would roll it off, near 1 MHz. The common-mode
+loop crosses unity near 3 MHz, and the followers' pole lies far above it.
 
 C2 is 0.51 pF across each R2, which with R2 = 10 MOhm gives a closed-loop bandwidth of 31 kHz.
+
+vocm = vdd/2 comes from two strings of five res_high_po units (W 0.35, L 250), 2.5 MOhm in all and 0.72 uA at
+1.8 V, with 0.2 pF to each rail. It drives gates only (the vocm follower and kaht_tsd), and it stays above
+the 1.9 MOhm at which it would need an en switch to hold the standby current.
 
 ### kaht_amp and kaht_analog
 
@@ -715,3 +724,32 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
   (the wake bench holds the standby current with kaht_tsd in place), and tsd_trip_mc on eight samples at ss_hot
   only. CI of 62399cc then took 30 min 3 s. Trials of ngspice's KLU solver, a larger itl1 and noopiter did
   not shorten the operating points.
+
+## The CM sense on gates [A20] [A25] [A26]
+
+The resistive sense (2 x 40 MOhm) gave way to native followers into a 2 x 1 MOhm divider, with a third follower
+on vocm for the error amplifier's reference (see "kaht_amp_fb" above). The figures are from the schematic,
+`signoff sim signoff/kaht.toml BENCH --corner C`.
+
+- Seen: with followers of W 4, L 0.5 at 0.5 uA, sref sat at 0.875 V at ss_cold with vocm at 0.81 V, and the
+  error amplifier's tail kept 27 mV over its Vdsat (m_cmfb_mv in the amp bench, 60 mV with the strings). The
+  high follower kept 156 mV at ss_hot.
+- Cause: the follower's VGS in the kit's continuous models, which signoff reads, is -0.06 V at ss_cold and
+  -0.27 V at ss_hot at that density, where the discrete corner library gives +0.06 and -0.11 V. A source above
+  its gate lifts the reference and leaves the high follower less drain voltage.
+- Seen: W 1, L 0.5 at 0.5 uA put sref at 0.83 V and the tail at 75 mV, but the output CM's spread over 20
+  mismatch samples at ss_hot (vocm_mv in the gain bench) doubled, sigma 24.1 mV against 12.1 mV with the strings.
+- Cause: the native device's threshold mismatch at 0.5 um^2 (vth0 0.006 V um / sqrt(W L) and voff alike) goes
+  into the sensed common mode as about 1.2 times one device's spread.
+- Fix: four fingers of W 1 at L 0.6, the kit's bin with the higher threshold, at 1 uA, so the density is that
+  of W 1, L 0.6 at 0.25 uA and the area is 2.4 um^2. VGS is +0.12 V at ss_cold and -0.02 V at ss_hot, sref
+  0.69 V at ss_cold (tail 208 mV), and the high follower keeps 397 mV at ss_hot. The divider halves to 1 MOhm a
+  side for the doubled current, and the low follower still keeps 66-70% of its current at 0.8 V. The output
+  CM's sigma is 17.1 mV at ss_hot (16.5-17.4 mV over the corners), and the gain samples read 9.946-9.993.
+- Seen: R2/R1 re-centred 0.09% lower (the two short units from L 12.5 to L 8, as A26 asks) put rfb_ratio at
+  9.9927 in sample 16 at tt, under its row's 10.00 (20 samples, 9.9927-10.041, sigma 0.0108).
+- Cause: the row leaves about 0.02% below the present centring, less than the 0.07% that the loop gain moved.
+- Fix: R2/R1 is left as it was. Without the strings the whole bench reads 1.362% (tt), 1.072% (ss_cold),
+  1.537% (ss_hot) and 1.834% (ff_hot), within function_margin's 2.0%, and the gain samples stay above 9.92.
+  The 2.03% of A26 comes with the quarter step, which is not built, so its re-centring goes with that step
+  and must fit rfb_ratio's window.
