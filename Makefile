@@ -10,7 +10,7 @@ RTL := rtl/kaht_ctrl_cosim.v rtl/kaht_ctrl.sv
 CROSSINGS_CONFIG := crossings/kaht_crossings.toml
 CROSSINGS := ss_cold_hv:-40 ff_hot_lv:125 ss_rlow_cold:-40 ss_rlow_hot:125 ff_rhigh_cold:-40 ff_rhigh_hot:125
 CROSSING_BENCHES := insw dac cmp loop gain startup bias
-LAYOUT := build/layout/kaht_pnp.mag build/layout/kaht_rfb.mag build/layout/kaht_bias.mag
+LAYOUT := build/layout/kaht_pnp.mag build/layout/kaht_rfb.mag build/layout/kaht_bias.mag build/layout/kaht_amp_fb.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all typ corners crossings plots test rtl draw tools layout model sweep-cal function-mc clean

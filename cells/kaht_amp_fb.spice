@@ -47,6 +47,6 @@ xrdn7 rdn_7 rdn_8 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdn8 rdn_8 rdn_9 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdn9 rdn_9 scm vss sky130_fd_pr__res_high_po w=0.35 l=100
 * 0.25 pF across each half against the divider's pole
-xcdp fsp scm sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcdn fsn scm sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcdp scm fsp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcdn scm fsn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends kaht_amp_fb

@@ -590,12 +590,182 @@ proc draw_kaht_bias {} {
     return [lmap {key cell} [array get bias::made] {set cell}]
 }
 
+# ---- kaht_amp_fb -----------------------------------------------------------------------------------------------
+
+namespace eval fb {
+    variable unit_l       100
+    variable units        10      ;# divider units a side
+    variable pitch        0.83    ;# the generator's nx pitch, rows of the divider
+    variable head         1.0     ;# resistor head's centre beyond l / 2
+    variable head_end     2.08    ;# resistor's end beyond l / 2
+    variable jogs         {fsp 2.0 scm 3.0 fsn 4.0}   ;# divider ends' stubs left of the heads
+    variable track        0.8     ;# metal3 track pitch
+    variable track_width  0.4
+    variable stub         0.2     ;# metal2 stub width
+    variable stub4        0.3     ;# metal4 stub width
+    variable gap          1.5
+    variable clearance    2.0     ;# divider and row to the nearest track
+    variable nets         {fsp scm fsn vss vbn sref vdd vocm outp outn vip vin}
+    variable ports        {vdd vss vip vin outp outn vocm vbn scm sref}
+    variable follower     {nfet_03v3_nvt 1 0.6 4}   ;# {device w l nf}, w a finger's width
+    variable sink         {nfet_01v8 1 5 1}
+}
+
+# The row: the three followers side by side in one orientation as name {gate source}, then their sinks as
+# name drain
+set fb::followers {xfp {outp fsp} xfr {vocm sref} xfn {outn fsn}}
+set fb::sinks     {xkp fsp xkr sref xkn fsn}
+
+# MIM capacitors right of the row, each as name {size top bottom}
+set fb::capacitors {xc2p {16 vip outn} xc2n {16 vin outp} xcdp {11 scm fsp} xcdn {11 scm fsn}}
+
+# Terminal offsets from a transistor's centre, as the generator draws it with guard 1 topc 0 botc 1: drain and
+# source columns at diffusion_y, the gate contacts' row at gate_y and its via at gate_x, the ring's metal1 at
+# ring_y and its via at ring_x.
+set fb::offsets {
+    nfet_03v3_nvt {diffusion_y 0.155 gate_y -0.62 gate_x 0.445 ring_y -1.31 ring_x -2.25 gate_half 1.615}
+    nfet_01v8     {diffusion_y 0.155 gate_y -0.62 gate_x -1.0 ring_y -1.13 ring_x 1.0 gate_half 2.48}
+}
+
+proc fb::via3 {x y} {
+    set_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# A transistor centred at (x, y) with its gate contacts strapped; its terminals as {net x y}
+proc fb::fet {cell device l nf drain gate source x y} {
+    variable offsets
+    dict with offsets $device {}
+    load kaht_amp_fb
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    paint_box metal1 [expr {$x - $gate_half}] [expr {$y + $gate_y - 0.115}] [expr {$x + $gate_half}] \
+        [expr {$y + $gate_y + 0.115}]
+    set terminals [list [list $gate [expr {$x + $gate_x}] [expr {$y + $gate_y}]] \
+                        [list vss [expr {$x + $ring_x}] [expr {$y + $ring_y}]]]
+    set column_pitch [expr {$nf == 1 ? 5.29 : $l + 0.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend terminals [list [expr {$k % 2 ? $drain : $source}] \
+            [expr {$x + ($k - $nf / 2.0) * $column_pitch}] [expr {$y + $diffusion_y}]]
+    }
+    return $terminals
+}
+
+proc draw_kaht_amp_fb {} {
+    namespace upvar fb unit_l unit_l units units pitch pitch head head head_end head_end jogs jogs \
+        track track track_width track_width stub stub stub4 stub4 gap gap clearance clearance nets nets ports ports \
+        follower follower sink sink followers followers sinks sinks capacitors capacitors
+    set made {}
+
+    # Divider: rows 0 to 9 from fsp and 19 to 10 from fsn, in series through metal1 straps at alternate ends,
+    # meeting at scm between rows 9 and 10
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $unit_l nx 1 guard 0]
+    lappend made $unit
+    load kaht_amp_fb
+    box values 0 0 0 0
+    set centre [expr {$unit_l / 2.0 + $head_end}]
+    set left   [expr {$centre - $unit_l / 2.0 - $head}]
+    set right  [expr {$centre + $unit_l / 2.0 + $head}]
+    set rows [expr {2 * $units}]
+    for {set row 0} {$row < $rows} {incr row} {
+        getcell $unit 90 child 0 0 parent [um $centre] [um [expr {$row * $pitch}]]
+    }
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set x [expr {$row % 2 ? $left : $right}]
+        paint_box metal1 [expr {$x - 0.15}] [expr {$row * $pitch - 0.15}] [expr {$x + 0.15}] \
+            [expr {($row + 1) * $pitch + 0.15}]
+    }
+    set terminals {}
+    foreach {net y} [list fsp 0 scm [expr {($units - 0.5) * $pitch}] fsn [expr {($rows - 1) * $pitch}]] {
+        set x [expr {$left - [dict get $jogs $net]}]
+        paint_box metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] $left [expr {$y + 0.15}]
+        lappend terminals [list $net $x $y]
+    }
+
+    # tracks above the divider, one a net
+    set base [expr {($rows - 1) * $pitch + $clearance}]
+    set index 0
+    foreach net $nets {
+        set track_y($net) [expr {$base + $index * $track}]
+        incr index
+    }
+    set row_y [expr {$base + ($index - 1) * $track + $clearance}]
+
+    # Transistors in one row above the tracks
+    set devices {}
+    foreach {name nets} $followers {
+        lappend devices [concat $follower vdd $nets]
+    }
+    foreach {name drain} $sinks {
+        lappend devices [concat $sink $drain vbn vss]
+    }
+    set x 0
+    foreach device $devices {
+        lassign $device type w l nf drain gate source
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 topc 0 botc 1 viagb 100]
+        lappend made $cell
+        lassign [bias::extent $cell] low bottom high top
+        set centre_x [expr {$x - $low}]
+        lappend terminals {*}[fb::fet $cell $type $l $nf $drain $gate $source $centre_x [expr {$row_y - $bottom}]]
+        set x [expr {$centre_x + $high + $gap}]
+    }
+
+    # Capacitors right of the row, their plates on metal4 stubs down to the tracks
+    set plates {}
+    foreach {name capacitor} $capacitors {
+        lassign $capacitor size top_net bottom_net
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+        lappend made $cell
+        lassign [bias::extent $cell] low bottom high top
+        set centre_x [expr {$x - $low}]
+        set centre_y [expr {$row_y - $bottom}]
+        load kaht_amp_fb
+        getcell $cell child 0 0 parent [um $centre_x] [um $centre_y]
+        lappend plates [list $top_net [expr {$centre_x - 0.73}] $centre_y]
+        lappend plates [list $bottom_net [expr {$centre_x + $high - 0.26}] $centre_y]
+        set x [expr {$centre_x + $high + $gap}]
+    }
+    load kaht_amp_fb
+
+    # Stubs: metal2 from the divider and the row, metal4 from the plates
+    foreach terminal $terminals {
+        lassign $terminal net x y
+        bias::via1 $x $y
+        paint_box metal2 [expr {$x - $stub / 2.0}] [expr {min($y, $track_y($net))}] [expr {$x + $stub / 2.0}] \
+            [expr {max($y, $track_y($net))}]
+        bias::via2 $x $track_y($net)
+        dict lappend spans $net $x
+    }
+    foreach plate $plates {
+        lassign $plate net x y
+        paint_box metal4 [expr {$x - $stub4 / 2.0}] $track_y($net) [expr {$x + $stub4 / 2.0}] $y
+        fb::via3 $x $track_y($net)
+        dict lappend spans $net $x
+    }
+
+    # Tracks, labels on their left ends. fsp and fsn are labelled too, since the cmsense bench reads them.
+    set half [expr {$track_width / 2.0}]
+    dict for {net xs} $spans {
+        set low  [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        paint_box metal3 [expr {$low - 0.4}] [expr {$track_y($net) - $half}] [expr {$high + 0.4}] \
+            [expr {$track_y($net) + $half}]
+        set_box [expr {$low - 0.35}] [expr {$track_y($net) - 0.1}] [expr {$low - 0.15}] [expr {$track_y($net) + 0.1}]
+        label $net c metal3
+        if {$net in $ports} {
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+    select top cell
+    return $made
+}
+
 # ---- batch run -------------------------------------------------------------------------------------------------
 
 draw_kaht_pnp
 set units [draw_kaht_rfb]
 set bias_units [draw_kaht_bias]
+set fb_units [draw_kaht_amp_fb]
 file mkdir build/layout
 cd build/layout
-writeall force kaht_pnp kaht_rfb kaht_bias {*}$units {*}$bias_units
+writeall force kaht_pnp kaht_rfb kaht_bias kaht_amp_fb {*}$units {*}$bias_units {*}$fb_units
 quit -noprompt

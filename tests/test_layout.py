@@ -15,7 +15,7 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "layout"
 CASES  = Path(__file__).parent / "cases"
-DRAWN  = ("kaht_pnp", "kaht_rfb", "kaht_bias")
+DRAWN  = ("kaht_pnp", "kaht_rfb", "kaht_bias", "kaht_amp_fb")
 
 # ---- rules -----------------------------------------------------------------------------------------------------
 
@@ -29,6 +29,7 @@ SOURCE_ROW   = "D M A B C T C B A M T M A B C T C B A M F D"
 SOURCES      = {"M": "irefi", "A": "e1", "B": "e8", "C": "idac", "T": "ith"}
 FEED         = {"F": "nfd"}
 SOURCE_GATE  = "vbs"
+FOLLOWERS    = ("outp", "vocm", "outn")
 
 DEVICE   = re.compile(r'device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+((?:\s+\w+=\S+)*)'
                       r'\s+"[^"]*"((?:\s+"[^"]*"\s+-?\d+\s+\S+)+)')
@@ -245,6 +246,43 @@ def bias_misses(devices, unit_um):
     return found
 
 
+# ---- kaht_amp_fb -----------------------------------------------------------------------------------------------
+
+def follower_misses(devices, unit_um):
+    """What the native followers break of the rules: outp's, vocm's and outn's side by side in that order in one
+    row, each drawn as a shifted copy of the others."""
+    groups = {gate: [] for gate in FOLLOWERS}
+    found = []
+    for device in devices:
+        gate = device.nets[0]
+        if gate in groups:
+            groups[gate].append(device)
+        else:
+            found.append(f"a native finger at x = {device.x * unit_um:.3f} um has its gate on {gate}")
+    found += [f"no follower on {gate}" for gate, group in groups.items() if not group]
+    if found:
+        return found
+
+    fingers = [device for group in groups.values() for device in group]
+    if max(device.y for device in fingers) - min(device.y for device in fingers) > TOLERANCE_UM / unit_um:
+        found.append("the followers are not in one row")
+    order = [device.nets[0] for device in sorted(fingers, key=lambda device: device.x)]
+    runs = [gate for position, gate in enumerate(order) if position == 0 or gate != order[position - 1]]
+    if runs != list(FOLLOWERS):
+        found.append(f"followers from left to right on {', '.join(runs)}, where the row puts {', '.join(FOLLOWERS)}")
+
+    # A copy has the same fingers at the same offsets, with vdd on the same side.
+    shapes = {}
+    for gate, group in groups.items():
+        left = min(device.x for device in group)
+        shapes[gate] = sorted((device.x - left, device.params.get("w"), device.params.get("l"),
+                               device.nets.index("vdd") if "vdd" in device.nets else -1) for device in group)
+    if len({tuple(shape) for shape in shapes.values()}) > 1:
+        found.append("the followers are not drawn alike: " +
+                     "; ".join(f"{gate} {len(shape)} fingers" for gate, shape in shapes.items()))
+    return found
+
+
 # ---- the drawn cells -------------------------------------------------------------------------------------------
 
 def extract(folder, work):
@@ -303,6 +341,12 @@ def test_drawn_sources_are_interleaved(drawn):
     texts, unit_um = drawn
     found = bias_misses(read_devices(texts["kaht_bias"], "pfet"), unit_um)
     assert not found, "kaht_bias: " + "; ".join(found)
+
+
+def test_drawn_followers_are_alike(drawn):
+    texts, unit_um = drawn
+    found = follower_misses(read_devices(texts["kaht_amp_fb"], "nvt"), unit_um)
+    assert not found, "kaht_amp_fb: " + "; ".join(found)
 
 
 def test_missing_layout_fails(tmp_path):

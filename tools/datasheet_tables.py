@@ -36,8 +36,8 @@ SPREAD = ROOT / "build" / "function_mc"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CORNER_NAMES = {"tt": "tt, 1.8 V", "ss_cold": "ss, 1.62 V", "ss_hot": "ss, 1.62 V", "ff_hot": "ff, 1.98 V"}
-DRAWN = ["kaht_pnp", "kaht_rfb", "kaht_bias"]
-UNDRAWN = ["kaht_insw", "kaht_amp_core", "kaht_amp_fb", "kaht_vocm", "kaht_dac", "kaht_cmp", "kaht_tsd"]
+DRAWN = ["kaht_pnp", "kaht_rfb", "kaht_bias", "kaht_amp_fb"]
+UNDRAWN = ["kaht_insw", "kaht_amp_core", "kaht_vocm", "kaht_dac", "kaht_cmp", "kaht_tsd"]
 SLOPE_MV_PER_K = 10 * 8.617333262e-5 * math.log(8) * 1000
 TEMPERATURES = {corner["name"]: corner["temp"]
                 for corner in tomllib.loads((ROOT / "signoff" / "kaht.limits.toml").read_text())["corner"]}

@@ -753,3 +753,26 @@ on vocm for the error amplifier's reference (see "kaht_amp_fb" above). The figur
   1.537% (ss_hot) and 1.834% (ff_hot), within function_margin's 2.0%, and the gain samples stay above 9.92.
   The 2.03% of A26 comes with the quarter step, which is not built, so its re-centring goes with that step
   and must fit rfb_ratio's window.
+
+## kaht_amp_fb drawn
+
+The divider's twenty units lie in rows of L = 100 at the generator's pitch, joined in series by metal1 at
+alternate ends, the outp side below and the outn side above, meeting at scm. Above them run one metal3 track a
+net, then the row of transistors (the three followers side by side in one orientation, vocm's in the middle,
+then the three sinks) and the four MIM capacitors, whose plates reach the tracks on metal4. The cell is
+5,287 um^2 (signoff's figure) against the 10,000 um^2 budgeted, and `signoff run signoff/kaht_core.toml`
+passes DRC (Magic and KLayout), LVS and extraction. tests/test_layout.py reads the followers' order and
+likeness from the extraction.
+
+- Seen: the first LVS found scm on the top plates of the divider's capacitors and fsp and fsn on their
+  bottom plates, against the schematic's order.
+- Cause: the schematic named the follower's source first, which is the top plate, while the layout puts
+  the followers' sources on the bottom plates, whose capacitance to the substrate they drive.
+- Fix: the schematic names scm first (xcdp scm fsp, xcdn scm fsn).
+- Seen: the cmsense bench stopped on the extracted cell with "no such device or model name
+  m.xdut.xfr.msky130_fd_pr__nfet_03v3_nvt".
+- Cause: the extracted netlist renames the devices, as in kaht_bias.
+- Fix: the bench reads node voltages only. fsp and fsn are labelled in the layout, and the row's figure is
+  the swing beyond vocm +/- 0.40 V at which the sensed CM leaves the reference by 5 mV. That happens when the
+  low sink or the high follower runs out of drain voltage. On the drawn cell it is 266 mV at ss_cold and
+  401 mV at ss_hot.
