@@ -10,10 +10,8 @@ xc2p vip outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc2n vin outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- followers ---------------------------------------------------------------------------------------------
-* Native devices at 1 uA, VGS +0.12 V at ss_cold and -0.02 V at ss_hot, so the low output at 0.41 V leaves
-* its sink in saturation and the high one at 1.21 V leaves the follower 0.4 V. L = 0.6 keeps the reference
-* low enough for the error amplifier's tail at ss_cold, and four fingers hold its share of the output CM's
-* spread under mismatch. The vocm follower gives the reference the same VGS and body effect.
+* Native, 1 uA, VGS +0.12 V (ss_cold) to -0.02 V (ss_hot), so the low sink and the high follower stay saturated.
+* L = 0.6 and four fingers for a low reference and a small CM spread; xfr gives sref the same VGS and body effect.
 xfp vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
 xfn vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
 xfr vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
@@ -25,7 +23,7 @@ xkn fsn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2
 xkr sref vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ---- divider -----------------------------------------------------------------------------------------------
-* 1 MOhm a side, so the low follower keeps 60% of its current at 0.8 V differential
+* 1 MOhm a side, so the low follower keeps about two thirds of its current at 0.8 V differential
 xrdp0 fsp rdp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdp1 rdp_1 rdp_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdp2 rdp_2 rdp_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
