@@ -11,10 +11,20 @@ xc2n vin outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- followers ---------------------------------------------------------------------------------------------
 * Native, 1 uA, VGS +0.12 V (ss_cold) to -0.02 V (ss_hot), so the low sink and the high follower stay saturated.
-* L = 0.6 and four fingers for a low reference and a small CM spread; xfr gives sref the same VGS and body effect.
-xfp vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
-xfn vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
-xfr vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
+* L = 0.6 and four units a follower, each its own instance as drawn, for a low reference and a small CM spread.
+* xfr gives sref the same VGS and body effect.
+xfp0 vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfp1 vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfp2 vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfp3 vdd outp fsp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfn0 vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfn1 vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfn2 vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfn3 vdd outn fsn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfr0 vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfr1 vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfr2 vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfr3 vdd vocm sref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ---- sinks -------------------------------------------------------------------------------------------------
 * 1 uA each, a fifth of vbn's unit

@@ -776,3 +776,8 @@ likeness from the extraction.
   the swing beyond vocm +/- 0.40 V at which the sensed CM leaves the reference by 5 mV. That happens when the
   low sink or the high follower runs out of drain voltage. On the drawn cell it is 266 mV at ss_cold and
   401 mV at ss_hot.
+- Seen: with the drawn kaht_amp_fb in the benches, the output CM's sigma over the gain bench's 20 samples was
+  11.7-12.5 mV over the corners (12.2 mV at ss_hot), against 16.5-17.4 mV on the schematic.
+- Cause: the extraction gives each follower as four devices of W 1, each drawing its own mismatch, where the
+  schematic had one instance of four fingers with one draw.
+- Fix: the schematic lists each follower as four instances of W 1, as drawn.
