@@ -781,3 +781,11 @@ likeness from the extraction.
 - Cause: the extraction gives each follower as four devices of W 1, each drawing its own mismatch, where the
   schematic had one instance of four fingers with one draw.
 - Fix: the schematic lists each follower as four instances of W 1, as drawn.
+- Seen: at the crossing ff_hot_lv (ff, 1.62 V, 125 C) the cmsense bench stops, because the sensed CM stays
+  within 5 mV of the reference up to 1.0 V of swing a side, the end of its sweep.
+- Cause: the native VGS there is about -0.45 V, so the low follower's source stays well above its sink's Vdsat
+  even with its gate near vss.
+- Fix: none. The bench reports the missing crossing as an error, not a value, and cmsense is not among the
+  crossing benches. At the same crossing the amp bench reads a loop gain of 230.8 (201.7 with the strings) and
+  the PMOS cascodes 11.4 mV over Vdsat (15.8 mV with the strings); the loop bench reads pm_dm 77.8 and pm_cm
+  72.4 deg.
