@@ -46,7 +46,7 @@ FRAMES = (255, 1)                        # the details and their places in the o
 
 # Panels as (title, cell, magnification, clip box in the cell's um or None, lower-left corner in the picture,
 # labels). A clipped panel is framed in its cell's whole view too.
-CELLS       = ("kaht_pnp", "kaht_rfb", "kaht_bias")
+CELLS       = ("kaht_pnp", "kaht_rfb", "kaht_bias", "kaht_insw", "kaht_amp_core", "kaht_amp_fb")
 RFB_DETAIL  = db.DBox(-1.385, -8.01, 14.8, 3.5)
 BIAS_DETAIL = db.DBox(-20, -14.5, 28, 16)
 PANELS = [
@@ -55,10 +55,13 @@ PANELS = [
     ("kaht_pnp (x3)",              "kaht_pnp",  3, None,        (100, 216), True),
     ("kaht_rfb, left end (x6)",    "kaht_rfb",  6, RFB_DETAIL,  (100, 126), True),
     ("kaht_bias, spines (x3)",     "kaht_bias", 3, BIAS_DETAIL, (225, 196), True),
+    ("kaht_amp_core",              "kaht_amp_core", 1, None,    (540, 0),   False),
+    ("kaht_amp_fb",                "kaht_amp_fb", 1, None,      (100, 10),  False),
+    ("kaht_insw (x3)",             "kaht_insw", 3, None,        (240, 10),  True),
 ]
 LEGEND  = (225, 126)
 CAPTION = "Drawn by layout/kaht_core.tcl, plotted by layout/plot_core.py"
-PICTURE = db.DBox(-3, -16, 566, 330)
+PICTURE = db.DBox(-3, -16, 612, 330)
 
 
 # ---- cells as GDS from Magic -----------------------------------------------------------------------------------
