@@ -31,7 +31,7 @@ th[1:0], done, hot, outp and outn.
                         cal --------->  (run: sp=e1, sn=e8;                   |     C2
                                          cal: sp=sn=e1)   --- sn -- R1 -- vin --+-- R2 --------- outp
                                                        kaht_amp (folded cascode, lvt PMOS pair,
-                                                       resistive CM sense) --> outp, outn --> ADC
+                                                       native-follower CM sense) --> outp, outn --> ADC
                              kaht_dac --- folding nodes                        |
                   trim[5:0], half ^                                   kaht_cmp (two-stage preamp,
                                   |                                   StrongARM, SR latch)
@@ -468,7 +468,7 @@ Figure 1. Output and its error in kelvin against temperature: kaht_analog at tt 
 
 Figure 2. The offset search at power-up: whole bench at tt (1.8 V, 27 C), kaht_ctrl in d_cosim (schematic, kaht_bias, kaht_pnp and kaht_rfb extracted), trace at 1 us steps; commit 0643e9f.
 
-![The drawn cells, kaht_pnp, kaht_rfb and kaht_bias](kaht_core_layout.png)
+![The drawn cells](kaht_core_layout.png)
 
-Figure 3. The drawn cells, kaht_pnp, kaht_rfb and kaht_bias: the cells that `make draw` writes from layout/kaht_core.tcl, drawn by layout/plot_core.py.
+Figure 3. The drawn cells, kaht_pnp, kaht_rfb, kaht_bias, kaht_amp_core, kaht_amp_fb and kaht_insw: the cells that `make draw` writes from layout/kaht_core.tcl, drawn by layout/plot_core.py.
 <!-- datasheet curves: end -->
