@@ -234,7 +234,8 @@ after the thermal-shutdown netlist, so the tables and figures that they make nam
   outputs held on pins), code_pins.spice (a swept trim code decoded to the pins), adc_load.spice (the ADC's load
   and the output balun), bias.spice (kaht_bias alone into the PNP pair), wake.spice (power-down and wake),
   whole_rig.spice (the whole and restart decks' rig), restart.spice (en dropped in a search), emitter_rig.spice (the gain, cmrr and model_loop decks' drive), amp_rig.spice (all
-  around the amplifier in the amp bench); pnp.spice and rfb.spice (the drawn cells' own rows); ratio.py (a
+  around the amplifier in the amp and amp_range benches; amp_range.spice, the DAC's extremes and the input
+  common-mode sweep, which no row reads and CI does not run); pnp.spice and rfb.spice (the drawn cells' own rows); ratio.py (a
   command bench: the whole sensor calibrates at 27 C, then DC with that code held); model.py with its decks
   model_*.spice and model_tb.sv (the command bench that fits the model and compares it with the transistors);
   netlist_runs.py (what the two command benches share); sweep_temp.spice (the output from -40 to 125 C with a

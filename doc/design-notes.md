@@ -942,3 +942,17 @@ likeness from the extraction.
   crossing benches. At the same crossing the amp bench reads a loop gain of 230.8 (201.7 with the strings) and
   the PMOS cascodes 11.4 mV over Vdsat (15.8 mV with the strings); the loop bench reads pm_dm 77.8 and pm_cm
   72.4 deg.
+
+## CI ran 34 minutes with the amplifier drawn
+
+- Seen: CI of 6087294 (kaht_amp_core, kaht_amp_fb and kaht_insw drawn) took 34 min 1 s on 8 cores. kaht's spec
+  stage took 1613 s (1473 s before), and kaht_core's spec stage 200 s (12 s before).
+- Cause: with kaht_amp_core drawn, the amp bench (op, the loop gain's AC point, four operating points at the
+  DAC's extremes and a 261-point DC sweep of the input common mode) ran 141 to 189 s a corner, and ran twice,
+  in kaht.toml for tail_headroom and loop_gain and in kaht_core.toml for amp_tail_headroom on the cell. No row
+  reads the DAC's extremes or the sweep.
+- Fix: benches/amp.spice keeps the operating point and the AC point, which every row that reads it needs
+  (15 s at tt); the DAC's extremes and the common-mode sweep move to benches/amp_range.spice, listed in
+  kaht.toml for the design and not run by CI (4 min at tt). The tsd bench finds its trim code from a line
+  through two codes and single steps from its crossing, with the code pins altered in place rather than the
+  netlist parsed again (64 s a run at tt against 82 s, the same code and figures).
