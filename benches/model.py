@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 from netlist_runs import BENCHES, ROOT, column, deck, execute, fail, scalar, section, sections, simulate
+import tsd
 
 TEMPERATURES = (-40, 27, 125)
 NAMES = ("m40", "27", "125")
@@ -206,7 +207,7 @@ def main():
     fit_trim(simulate("model_trim", deck("model_trim.spice", header, netlist), folder), fit, deviation)
     fit_cmp(simulate("cmp", deck("cmp.spice", header_27, netlist), folder), fit)
     fit_noise(simulate("noise", deck("noise.spice", header_27, netlist), folder), fit)
-    ramps = simulate("tsd", deck("tsd.spice", header, netlist), folder)
+    _, ramps = tsd.run(header, netlist, folder)
     fit_tsd(ramps, fit)
     for name in sorted(fit):
         print(f"fit_{name} = {fit[name]:.9g}")

@@ -1,36 +1,25 @@
-Kaht tsd: thermal-shutdown trip and release in kelvin of the sensor's own output
+Kaht tsd ramps: the thermal-shutdown comparator alone, its trip and release on the sensor's slope
 * ==============================================================================
 * tsd.spice
-* Thermal-shutdown trip and release against the sensor's slope
+* Thermal-shutdown trip and release against the sensor's slope (run by tsd.py)
 * ==============================================================================
 * ---- include -----------------------------------------------------------------------------------------------
 .include cells.spice
 .include iref.spice
 .include balun.spice
-.include pins.spice
 * ---- options -----------------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
 * ---- parameters --------------------------------------------------------------------------------------------
 * The first ramp's ends dlo and dhi (75 and 105 C on the sensor's slope), the step dstep between the settings'
-* ramps (10 K) and the common mode vcm are set in the control block. Each setting th = 0 to 3 has one segment of
-* tseg: up from 20 K below its trip to 10 K above it in tramp with the hysteresis tap off, down in tramp with it
-* on, a pause at the bottom; the last ramp reaches 135 C.
+* ramps (10 K), the common mode vcm and the sensor's slope (mV/K) are set by tsd.py from tsd_sensor.spice. Each
+* setting th = 0 to 3 has one segment of tseg: up from 20 K below its trip to 10 K above it in tramp with the
+* hysteresis tap off, down in tramp with it on, a pause at the bottom; the last ramp reaches 135 C.
 * The ramp runs at 20 K/ms. Against 10 K/ms the trip rose by 0.05 K and the release fell by 0.07 K (tt), so the
 * comparator's delay adds about 0.1 K here.
-.param dlo=0.6 dhi=0.75 dstep=0.018 vcm=0.9 tsden=1 tramp=1.5m tseg=3.25m
-.csparam tseg={tseg} tramp={tramp} tend={4 * tseg} vh={vdd / 2}
+.param dlo=0.6 dhi=0.75 dstep=0.018 vcm=0.9 slope=1.82 tsden=1 tramp=1.5m tseg=3.25m
+.csparam tseg={tseg} tramp={tramp} tend={4 * tseg} vh={vdd / 2} slope={slope}
 * ---- force -------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
-xref vdd 0 iref kaht_iref_src
-* the die temperature in C as a node
-btk tk 0 v = temper
-
-* ---- sensor ------------------------------------------------------------------------------------------------
-* kaht_analog at its trim code, its own kaht_tsd at th = 0 (pins.spice)
-xsen vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
-.include adc_load.spice
-* the comparator's latch from a defined state (its DC operating point has none)
-.nodeset v(xsen.xchain.xcmp.sq)=0 v(xsen.xchain.xcmp.sqb)={vdd}
 
 * ---- comparator under test ---------------------------------------------------------------------------------
 * Its reference is the bandgap over the reference resistor without the chip's mirror (iref.spice): that
@@ -66,102 +55,13 @@ rd d 0 1e10
 rc c 0 1e10
 
 * ---- save --------------------------------------------------------------------------------------------------
-.save v(outp) v(outn) v(tk) v(d) v(ttrip) i(vddt) i(vith)
+.save v(d) v(ttrip) i(vddt) i(vith)
 * ---- control -----------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 
-* ---- trim code ---------------------------------------------------------------------------------------------
-* The controller's search ends on the largest code whose outp > outn with the inputs shorted and the half-step
-* cell on, which on a monotone DAC is the code found here: a line through codes 16 and 48, then single steps
-* from its crossing until the sign changes. The code pins are altered in place (pins.spice), since a reset
-* parses the whole netlist again.
-alterparam calon=1
-alterparam halfon=1
-alterparam code = 16
-reset
-set try = 16
-set n = 0
-set step = 0
-set done = 0
-set found = 0
-while $done = 0
-  if $n > 0
-    set weight = 32
-    foreach bit 5 4 3 2 1 0
-      let level = 2 * vh * (floor($try / $weight) - 2 * floor($try / (2 * $weight)))
-      alter vpb$bit dc = $&level
-      let half = $weight / 2
-      set weight = "$&half"
-    end
-  end
-  op
-  let diff = v(outp) - v(outn)
-  let above = $try + 1
-  let below = $try - 1
-  if $n = 0
-    set d16 = "$&diff"
-    set try = 48
-  else
-    if $n = 1
-      let cross = floor(16 + 32 * $d16 / ($d16 - diff))
-      if cross < 0
-        let cross = 0
-      end
-      if cross > 63
-        let cross = 63
-      end
-      set try = "$&cross"
-    else
-      if diff > 0
-        set found = $try
-        if $step < 0 | $try = 63
-          set done = 1
-        else
-          set step = 1
-          set try = "$&above"
-        end
-      else
-        if $step > 0 | $try = 0
-          set done = 1
-        else
-          set step = -1
-          set try = "$&below"
-        end
-      end
-    end
-  end
-  let next = $n + 1
-  set n = "$&next"
-end
-
-* ---- sensor output -----------------------------------------------------------------------------------------
-alterparam calon=0
-alterparam halfon=0
-alterparam code = $found
-reset
-op
-let code = $found
-let t_k = v(tk) + 273.15
-let v_out = v(outp) - v(outn)
-let slope_mv_k = 1000 * v_out / t_k
-let v_cm = (v(outp) + v(outn)) / 2
-let vcm_mv = 1000 * v_cm
-let v_lo = v_out * (75 + 273.15) / t_k
-let v_hi = v_out * (105 + 273.15) / t_k
-let v_step = v_out * 10 / t_k
-echo "code = $&code"
-echo "slope_mv_k = $&slope_mv_k"
-echo "vcm_mv = $&vcm_mv"
-set slope = "$&slope_mv_k"
-
 * ---- ramps -------------------------------------------------------------------------------------------------
 * the comparator under test at the sensor's output common mode, d from 75 to 135 C and back, th = 0 to 3
-alterparam vcm = $&v_cm
-alterparam dlo = $&v_lo
-alterparam dhi = $&v_hi
-alterparam dstep = $&v_step
-reset
 tran 5u $&tend 0 20u
 
 * ---- trip and release --------------------------------------------------------------------------------------
@@ -199,8 +99,8 @@ foreach n 0 1 2 3
   meas tran ith_bal find i(vith) at = $&t_bal
   let trip_mv = 1000 * d_up
   let release_mv = 1000 * d_dn
-  let trip_c = trip_mv / $slope - 273.15
-  let release_c = release_mv / $slope - 273.15
+  let trip_c = trip_mv / $&slope - 273.15
+  let release_c = release_mv / $&slope - 273.15
   let err_k = trip_c - (95 + 10 * $n)
   let hyst_k = trip_c - release_c
   if found

@@ -238,9 +238,11 @@ after the thermal-shutdown netlist, so the tables and figures that they make nam
   common-mode sweep, which no row reads and CI does not run); pnp.spice and rfb.spice (the drawn cells' own rows); ratio.py (a
   command bench: the whole sensor calibrates at 27 C, then DC with that code held); model.py with its decks
   model_*.spice and model_tb.sv (the command bench that fits the model and compares it with the transistors);
-  netlist_runs.py (what the two command benches share); sweep_temp.spice (the output from -40 to 125 C with a
-  code held, for the datasheet); tsd.spice (kaht_tsd's trip and release on slow ramps, converted to kelvin with
-  the sensor's own output) and model_hot.spice (the output at 95 to 125 C with a code held, for the model's
+  netlist_runs.py (what the command benches share); probed.py (the amp benches' device probes moved onto the
+  extracted core's fingers); sweep_temp.spice (the output from -40 to 125 C with a code held, for the
+  datasheet); tsd.py (a command bench: tsd_sensor.spice finds the sensor's code and output at the corner, then
+  tsd.spice ramps kaht_tsd alone through its trip and release, converted to kelvin with that output) and
+  model_hot.spice (the output at 95 to 125 C with a code held, for the model's
   trip).
 - signoff/: kaht.toml (benches, cells, the project's own rows, planted faults), kaht.limits.toml (a byte copy
   of the locked limits), kaht_core.toml (the drawn core's sign-off), pending.

@@ -955,4 +955,10 @@ likeness from the extraction.
   (15 s at tt); the DAC's extremes and the common-mode sweep move to benches/amp_range.spice, listed in
   kaht.toml for the design and not run by CI (4 min at tt). The tsd bench finds its trim code from a line
   through two codes and single steps from its crossing, with the code pins altered in place rather than the
-  netlist parsed again (64 s a run at tt against 82 s, the same code and figures).
+  netlist parsed again (64 s a run at tt against 82 s, the same code and figures). Its ramps' transient then
+  took 28 s, of which the whole analog part, idle at its code, took about 23 s, so the bench became a command
+  (benches/tsd.py): tsd_sensor.spice finds the code and the output, and tsd.spice runs the ramps on kaht_tsd
+  alone, with the sensor's figures as parameters and a seed of its own for the comparator's mismatch, so that
+  its devices do not repeat the sensor's draws. At tt without mismatch it takes 36 s (101 s for the one deck
+  in the same load) and reads trip_err_k 1.709 K and hysteresis 10.308-10.362 K, against 1.703 K and
+  10.302-10.363 K from the one deck on the same netlist.
