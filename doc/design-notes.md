@@ -701,6 +701,9 @@ The figures are mean / sigma / (mean - 3 sigma, mean + 3 sigma) of ith_ratio_pct
 - Left open: tsd_trip_mc stands in signoff/pending with attempt 3's figures. Next to try: a wider lvt pair
   deeper in weak inversion so that its gm tracks the NMOS pair's over the corners, and the statistic of each
   setting on its own.
+- Later figures: with the amplifier drawn and the gate-only sense, the eight samples at ss_hot read
+  -6.10 .. +6.04 K (CI of 6087294, one deck), and -7.57 .. +7.64 K once the ramps ran on kaht_tsd alone with
+  a seed of their own, which draws the comparator's mismatch anew (CI of de86bea). The row stays open.
 
 ## The function's tail after the thermal-shutdown netlist
 
@@ -962,3 +965,34 @@ likeness from the extraction.
   its devices do not repeat the sensor's draws. At tt without mismatch it takes 36 s (101 s for the one deck
   in the same load) and reads trip_err_k 1.709 K and hysteresis 10.308-10.362 K, against 1.703 K and
   10.302-10.363 K from the one deck on the same netlist.
+
+## The function's tail: three attempts [A8] [A18] [A27]
+
+function_mc holds the whole bench's err_pct at mean +/- 3 sigma of eight samples a corner within the locked
++/-2.32%. By A8 the mean is the kit pair's excess (+1.8% at -40 C to +2.45% at 125 C at 10 uA a side, with
+the specification's single unit at 10 uA), less the closed loop's gain error, and the spread is the pair's own
+mismatch, the mirror, the residual within +/- half a step and the gain's spread. The figures below are
+err_pct at ff_hot, the worst corner, in %: nominal; mean / sigma / largest of eight samples; mean + 3 sigma.
+
+| Attempt | Nominal | Mean / sigma / largest | Mean + 3 sigma | Gain, least of 20 samples at ss_hot |
+|---|---|---|---|---|
+| 1, the gate-only sense, R2/R1 as before (CI of 6087294) | 1.836 | 2.190 / 0.314 / 2.624 | 3.132 | 9.945 (80 samples, four corners) |
+| 2, R2/R1 0.25% lower (no short R2 units) | 1.564 | 1.939 / 0.341 / 2.464 | 2.963 | 9.916, under gain_margin's 9.92 |
+| 3, R2/R1 0.75% lower (no short R2 units, R1 0.5% longer) | 0.971 | 1.154 / 0.383 / 1.723 | 2.304 | 9.859, under the locked gain row's 9.9 |
+
+- Attempt 1: the sense on gates (A20, A25) raised the loop gain at ss_hot from 226 to 268 and err_pct at ff_hot
+  by 0.10% (nominal 1.836% against 1.733%). Mean + 3 sigma of the eight samples is 2.97% (tt), 3.12%
+  (ss_cold), 2.77% (ss_hot) and 3.13% (ff_hot); the samples' sigma is 0.30 to 0.56%.
+- Attempt 2 (a scratch branch with kaht_rfb from its schematic, `signoff sim signoff/kaht.toml whole --corner
+  ff_hot --samples 8` and gain at ss_hot with 20 samples): the mean falls by the gain's 0.25%, and mean +
+  3 sigma stays 0.64% over the bound, while three of the 20 gain samples fall under gain_margin's 9.92. The
+  0.09% step of A26 (the short units at L = 8) had already put rfb_ratio under its 10.00 (9.9927 at tt).
+- Attempt 3 (the same runs): mean + 3 sigma at ff_hot reaches 2.30%, inside the bound, but every one of the
+  20 gain samples at ss_hot lies under the locked gain row's 9.9 (9.859 to 9.888). The gain cannot take the
+  pair's excess, as A8 says.
+- Cause: the mean at the hot corners is the kit pair's excess, which the specification's pair and current
+  fix, and the gain rows fix the gain within 0.2% of where it is. What the design can still move is the
+  spread, whose largest designable term is the residual (the quarter step of A8, with kaht_dac and kaht_cmp
+  drawn, the plan's next step).
+- Left open: function_mc stands in signoff/pending with attempt 1's figures, A8's analysis as its out-of-reach
+  case. Attempts 2 and 3 are not kept.
