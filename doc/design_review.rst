@@ -206,7 +206,7 @@ extracted; the README's results table holds every row from the run of de86bea.
      - A 0.45 V iref pin cannot be reached without losing the bias's start-up.
      - medium
      - The pin stays on the master diode through the tie, held at 0.28 V or more; the feed uncascoded.
-     - iref_pin and the crossings (A19); startup and wake_time at every corner and startup at the crossings (A21); the en toggle in a search: restart_offset 0.179 mV at tt (met, <= 0.5; restart bench, CI of de86bea). The 2 ms supply ramp: RAMP2M.
+     - iref_pin and the crossings (A19); startup and wake_time at every corner and startup at the crossings (A21); the en toggle in a search: restart_offset 0.179 mV at tt (met, <= 0.5; restart bench, CI of de86bea). The 2 ms supply ramp (a scratch copy of benches/startup.spice with the supply ramped over 2 ms and the run at 2.2 ms, not committed; `signoff sim` at the four corners on the netlist of 6087294): the emitters and the output common mode lie within 1% of their final values from 1,980 us at every corner, before the ramp ends at 2,000 us, and settle at the startup bench's levels (e1 852.7 mV, e8 810.2 mV, vocm 799.6 mV at ss_cold).
    * - A24
      - kaht_bias cannot fit 10,000 um^2 once A13 and A21 are built; the plan budgets 16,000 um^2.
      - medium

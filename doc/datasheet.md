@@ -381,8 +381,10 @@ copy's ratio to iref under mismatch is the row threshold_copy (section 5).
 
 ## 10. Area
 
-The drawn core's areas are signoff's figures for the drawn cells. The other blocks are not drawn yet, so their
-areas are estimates from their netlists (tools/area_estimate.py). Each device gets a footprint, resistors and
+The drawn core's areas are signoff's figures for the drawn cells: kaht_pnp, kaht_rfb, kaht_bias, kaht_insw,
+kaht_amp_core and kaht_amp_fb. kaht_bias, at 24,825 um^2, is over the 16,000 um^2 that the plan budgets, since
+the units that its threshold copy and emitter ratio need are 17,312 um^2 of gate (open in signoff/pending).
+The other blocks are not drawn yet, so their areas are estimates from their netlists (tools/area_estimate.py). Each device gets a footprint, resistors and
 PNPs at the drawn core's density and MOS devices and capacitors doubled for wiring and guard rings. The
 controller's area is the cell area of the routed design from the flow.
 
