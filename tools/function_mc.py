@@ -163,8 +163,12 @@ def run(samples, jobs):
         log = OUT / f"{corner}.log"
         with open(log, "w") as handle:
             result = subprocess.run(command(corner, samples, jobs), cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
+        # signoff sim exits 1 where a row is missed, as function_mc is; every run is read for its figure below
+        if result.returncode not in (0, 1):
             raise SpreadError(f"the whole bench failed at {corner}: see {log}")
+        _, found = corner_runs(OUT / corner, corner)
+        if len(found) != samples:
+            raise SpreadError(f"{len(found)} of {samples} samples at {corner}: see {log}")
     took = int(time.monotonic() - start)
     ended = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     (OUT / "stamp").write_text(f"commit={stamp}\nsamples={samples}\njobs={jobs}\nended={ended}\n"
