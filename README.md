@@ -201,9 +201,10 @@ give the spreads of the amplifier's and the comparator's offsets, the DAC's unit
 fixed-seed searches a corner run in Verilator (tools/sweep_cal.py). It writes doc/sweep-cal.md, failures
 included.
 
-`make function-mc` runs the whole sensor at every corner once without mismatch and in 20 fixed-seed mismatch
-samples, outside CI, and writes the function error's spread (mean, sigma, least, greatest and the samples
-within the locked bound, in percent and in kelvin) to doc/function_mc.md (tools/function_mc.py).
+`make function-mc` runs the whole sensor at every corner once without mismatch and in 40 fixed-seed mismatch
+samples, outside CI, and writes the function error's spread (mean, sigma, least, greatest, the samples within
+the locked bound, mean -/+ 3 sigma and a normal fit's share beyond the bound, in percent and in kelvin) to
+doc/function_mc.md (tools/function_mc.py).
 
 `make plots` makes the datasheet's runs and plots, outside CI (tools/plots.py, which needs matplotlib): the
 output against temperature on transistors and on the model, the search trace of a whole run, and the trim
