@@ -181,6 +181,11 @@ extracted; the README's results table holds every row from the run of de86bea.
      - A8 rewritten on the measured samples; function_mc written with its best figure.
      - function_mc (A8): met at its first run, and in signoff/pending since it became a statistic row on 62399cc (A8, A27). With the mirror matched the spread at ff_hot was 0.18% sigma (20 samples on fc493c3), against 0.41% before; with the amplifier drawn see A18.
 
+   * - A18
+     - The function's tail at ff_hot is wider than the project's own samples showed: 4 of 32 held-out samples above 2.32%, about 7% beyond by a normal fit.
+     - high
+     - make function-mc at 40 samples a corner, reporting the count within the bound, mean + 3 sigma and a normal fit's share beyond; the quarter step (A12) is the lever, not built.
+     - Forty samples a corner of the whole bench on the netlist of de86bea (doc/design-notes.md, "The function's tail: three attempts"): tt 38 of 40 within, mean 1.660%, sigma 0.318%, mean + 3 sigma 2.614%, 1.9% beyond by the normal fit; ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984%, 25% beyond. make function-mc did not finish all four corners in this session, so doc/function_mc.md and the datasheet's table still name fc493c3.
    * - A19
      - The iref pin sits at 0.306 V at ss_cold, and no row holds it.
      - low
@@ -222,6 +227,11 @@ extracted; the README's results table holds every row from the run of de86bea.
      - low
      - R2/R1 re-centred 0.09% lower was tried and broke rfb_ratio (9.9927 at tt against 10.00), so R2/R1 stays; the 2.03% of A26 arises only with the quarter step, which is not built.
      - function_margin 1.07-1.84% (met, +/-2.0; ff_hot 1.836%, against 1.733% with the strings) and gain_margin 9.945-9.993 over 80 samples (met, >= 9.92), CI of 6087294; loop_gain 267.8 at ss_hot (226.5 with the strings).
+   * - A27
+     - function_mc as a count of eight fixed samples re-rolls with every netlist change.
+     - medium
+     - function_mc is a 3-sigma statistic of the whole bench's eight samples a corner, in signoff/pending with A8's analysis as its out-of-reach case after three recorded attempts (the gate-only sense, R2/R1 0.25% and 0.75% lower; doc/design-notes.md).
+     - function_mc, CI of de86bea: mean + 3 sigma 2.97% (tt), 3.12% (ss_cold), 2.77% (ss_hot), 3.13% (ff_hot) against 2.32% (missed, signoff/pending). Attempt 3 brings ff_hot to 2.30% only with every gain sample at ss_hot under the locked 9.9.
    * - A28
      - A seven-bit search overruns the controller's 60-cycle budget.
      - low

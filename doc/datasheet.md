@@ -197,11 +197,17 @@ the samples is therefore the better figure for a typical part. At the hot corner
 locked +/-2.32% bound, and no design change short of another PNP current density can move it (design notes,
 "The PNP pair gives delta-VBE 1.8-2.5% above (kT/q) ln 8").
 
-After the thermal-shutdown netlist (CI of 2026-12-26 06:15 UTC on commit 62399cc) one of the whole bench's
-eight samples at ff_hot read 2.46%, and the mean + 3 sigma of the eight samples a corner is 2.00% at ss_cold,
-2.76% at tt, 2.57% at ss_hot and 3.10% at ff_hot. The project's row function_mc is therefore a 3-sigma
-statistic and stands open in signoff/pending. The table below is from `make function-mc` on the earlier
-netlist, which was not run again.
+The project's row function_mc holds the mean + 3 sigma of the whole bench's eight samples a corner within the
+locked 2.32%. With the amplifier drawn and its gate-only common-mode sense (CI of 2026-12-26 10:55 UTC on commit
+de86bea) it reads 2.97% at tt, 3.12% at ss_cold, 2.77% at ss_hot and 3.13% at ff_hot, and stands open in
+signoff/pending: the gain rows hold the gain within 0.2%, and the pair's excess fixes the mean (design notes,
+"The function's tail: three attempts"). Forty samples a corner on the same netlist give, at tt, 38 of 40 parts
+within the bound, mean 1.660%, sigma 0.318%, mean + 3 sigma 2.614% and 1.9% of parts beyond by a normal fit,
+and at ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984% and 25% beyond by a normal
+fit (schematic with the amplifier, input switch, kaht_bias, kaht_pnp and kaht_rfb extracted; `signoff sim
+signoff/kaht.toml whole --corner C --samples 40` on commits e1af6b3 and 72aabce). A chip that needs every
+part within 2.32% at 125 C must trim the slope. The table below is from `make function-mc` on the earlier
+netlist of fc493c3 (resistive sense, amplifier not drawn), which did not finish again in this session.
 
 <!-- datasheet kelvin: start -->
 The whole bench runs at each corner once without mismatch (nominal) and in 20 fixed-seed

@@ -996,3 +996,11 @@ err_pct at ff_hot, the worst corner, in %: nominal; mean / sigma / largest of ei
   drawn, the plan's next step).
 - Left open: function_mc stands in signoff/pending with attempt 1's figures, A8's analysis as its out-of-reach
   case. Attempts 2 and 3 are not kept.
+- Forty samples a corner on attempt 1's netlist (`signoff sim signoff/kaht.toml whole --corner C --samples 40`,
+  as make function-mc runs it, on commits e1af6b3 and 72aabce, whose cells and benches are those of de86bea):
+  at tt the mean is 1.660%, sigma 0.318%, largest 2.429%, 38 of 40 samples within 2.32%, mean + 3 sigma
+  2.614%, and a normal fit puts 1.9% of parts beyond the bound; at ff_hot the mean is 2.131%, sigma 0.285%,
+  largest 2.785%, 30 of 40 within, mean + 3 sigma 2.984%, and 25% beyond by the normal fit. The review's
+  held-out samples on 7d0f177 gave ff_hot a mean of 1.96% and sigma 0.24% (about 7% beyond): the gate-only
+  sense's higher loop gain adds 0.10% to the mean at ff_hot. make function-mc did not finish its four corners
+  in this session, so doc/function_mc.md and the datasheet's table still name fc493c3.
