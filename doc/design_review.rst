@@ -185,7 +185,7 @@ extracted; the README's results table holds every row from the run of de86bea.
      - The function's tail at ff_hot is wider than the project's own samples showed: 4 of 32 held-out samples above 2.32%, about 7% beyond by a normal fit.
      - high
      - make function-mc at 40 samples a corner, reporting the count within the bound, mean + 3 sigma and a normal fit's share beyond; the quarter step (A12) is the lever, not built.
-     - Forty samples a corner of the whole bench on the netlist of de86bea (doc/design-notes.md, "The function's tail: three attempts"): tt 38 of 40 within, mean 1.660%, sigma 0.318%, mean + 3 sigma 2.614%, 1.9% beyond by the normal fit; ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984%, 25% beyond. make function-mc did not finish all four corners in this session, so doc/function_mc.md and the datasheet's table still name fc493c3.
+     - Forty samples a corner of the whole bench on the netlist of de86bea (doc/design-notes.md, "The function's tail: three attempts"): tt 38 of 40 within, mean 1.660%, sigma 0.318%, mean + 3 sigma 2.614%, 1.9% beyond by the normal fit; ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984%, 25% beyond; ss_cold 39 of 40 within, mean 1.509%, sigma 0.404%, mean + 3 sigma 2.721%, 2.2% beyond. ss_hot was not run with 40 samples, so make function-mc did not complete its four corners in this session, so doc/function_mc.md and the datasheet's table still name fc493c3.
    * - A19
      - The iref pin sits at 0.306 V at ss_cold, and no row holds it.
      - low

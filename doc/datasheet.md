@@ -203,11 +203,11 @@ de86bea) it reads 2.97% at tt, 3.12% at ss_cold, 2.77% at ss_hot and 3.13% at ff
 signoff/pending: the gain rows hold the gain within 0.2%, and the pair's excess fixes the mean (design notes,
 "The function's tail: three attempts"). Forty samples a corner on the same netlist give, at tt, 38 of 40 parts
 within the bound, mean 1.660%, sigma 0.318%, mean + 3 sigma 2.614% and 1.9% of parts beyond by a normal fit,
-and at ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984% and 25% beyond by a normal
-fit (schematic with the amplifier, input switch, kaht_bias, kaht_pnp and kaht_rfb extracted; `signoff sim
+at ff_hot 30 of 40 within, mean 2.131%, sigma 0.285%, mean + 3 sigma 2.984% and 25% beyond by a normal fit,
+and at ss_cold 39 of 40 within, mean 1.509%, sigma 0.404%, mean + 3 sigma 2.721% and 2.2% beyond (schematic with the amplifier, input switch, kaht_bias, kaht_pnp and kaht_rfb extracted; `signoff sim
 signoff/kaht.toml whole --corner C --samples 40` on commits e1af6b3 and 72aabce). A chip that needs every
 part within 2.32% at 125 C must trim the slope. The table below is from `make function-mc` on the earlier
-netlist of fc493c3 (resistive sense, amplifier not drawn), which did not finish again in this session.
+netlist of fc493c3 (resistive sense, amplifier not drawn); ss_hot was not run again with 40 samples.
 
 <!-- datasheet kelvin: start -->
 The whole bench runs at each corner once without mismatch (nominal) and in 20 fixed-seed

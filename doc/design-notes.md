@@ -1000,7 +1000,9 @@ err_pct at ff_hot, the worst corner, in %: nominal; mean / sigma / largest of ei
   as make function-mc runs it, on commits e1af6b3 and 72aabce, whose cells and benches are those of de86bea):
   at tt the mean is 1.660%, sigma 0.318%, largest 2.429%, 38 of 40 samples within 2.32%, mean + 3 sigma
   2.614%, and a normal fit puts 1.9% of parts beyond the bound; at ff_hot the mean is 2.131%, sigma 0.285%,
-  largest 2.785%, 30 of 40 within, mean + 3 sigma 2.984%, and 25% beyond by the normal fit. The review's
+  largest 2.785%, 30 of 40 within, mean + 3 sigma 2.984%, and 25% beyond by the normal fit; at ss_cold the
+  mean is 1.509%, sigma 0.404%, largest 2.412%, 39 of 40 within, mean + 3 sigma 2.721%, and 2.2% beyond. The review's
   held-out samples on 7d0f177 gave ff_hot a mean of 1.96% and sigma 0.24% (about 7% beyond): the gate-only
-  sense's higher loop gain adds 0.10% to the mean at ff_hot. make function-mc did not finish its four corners
-  in this session, so doc/function_mc.md and the datasheet's table still name fc493c3.
+  sense's higher loop gain adds 0.10% to the mean at ff_hot. ss_hot was not run with 40 samples, so make
+  function-mc did not complete its four corners in this session, and doc/function_mc.md and the datasheet's
+  table still name fc493c3.
