@@ -1006,3 +1006,12 @@ err_pct at ff_hot, the worst corner, in %: nominal; mean / sigma / largest of ei
   sense's higher loop gain adds 0.10% to the mean at ff_hot. ss_hot was not run with 40 samples, so make
   function-mc did not complete its four corners in this session, and doc/function_mc.md and the datasheet's
   table still name fc493c3.
+
+## make function-mc stopped on a missed row
+
+- Seen: the first 40-sample run of make function-mc stopped after tt with "the whole bench failed at tt",
+  although all 41 runs had printed err_pct.
+- Cause: signoff sim exits 1 when a row is missed, and at tt with 40 samples function_mc and the 125 C-only
+  hot_flag_hot are; tools/function_mc.py took any non-zero exit for a failed run.
+- Fix: an exit of 1 is accepted, and each corner's runs are read for err_pct and counted against the samples
+  asked for, so a run that printed no figure or an error still stops it.
