@@ -55,7 +55,7 @@ The pins of the two parts are listed in the table below. Analog levels are refer
 | vss | kaht_analog | supply | ground, substrate |
 | iref | kaht_analog | input | reference current, 10 uA drawn out of the pin by the chip (section 7) |
 | en | both | input | enable, asynchronous, low resets the controller and powers kaht_analog down |
-| outp, outn | kaht_analog | output | differential output to the ADC, 2 pF a side |
+| outp, outn | kaht_analog | output | differential output to the ADC; at least 2 pF a side must stay connected at all times (section 4.1) |
 | cal | both | kaht_ctrl to kaht_analog | high shorts the amplifier's inputs to e1 |
 | half | both | kaht_ctrl to kaht_analog | high turns the half-step cell on |
 | b5 to b0 | both | kaht_ctrl to kaht_analog | trim code, b5 most significant (trim[5:0] on kaht_ctrl) |
@@ -76,6 +76,10 @@ The pins of the two parts are listed in the table below. Analog levels are refer
 With en high and done high, the inputs are connected to the two emitters and the output follows the die
 temperature with the closed-loop bandwidth set by R2 and C2 (a time constant of a few microseconds). The trim
 code found at power-up is held until en falls. The ADC must sample only while done is high.
+
+At least 2 pF a side must stay connected to outp and outn at all times, because the differential and
+common-mode phase margins of section 5 depend on that load. An ADC that connects its sampling capacitor only
+while it samples needs a fixed 2 pF a side beside it.
 
 ### 4.2 Calibration sequence
 
