@@ -11,12 +11,15 @@ Kaht restart: en dropped in the middle of the search, then a second search to re
 .option method=gear reltol=1e-4
 * ---- parameters --------------------------------------------------------------------------------------------
 * en rises at 30 us and falls at 360 us, with bits 5 to 3 decided and bit 2 on trial. It rises again at
-* 400 us, and the second search releases the inputs at 915 us and raises done at 955 us.
-.param tclk=10u ten=30u tdown=360u tup=400u tend=960u
+* 400 us, and the second search releases the inputs at 915 us and raises done at 955 us. The supply ramps in
+* 10 us and por_n is released at 5 us.
+.param tclk=10u ten=30u tdown=360u tup=400u tend=960u tramp=10u tpor=5u
 .csparam tend={tend}
 * ---- force -------------------------------------------------------------------------------------------------
-* supply, reference, clock, dut, controller and loads (benches/whole_rig.spice); en rises, falls and rises
+* supply, reference, clock, dut, controller and loads (benches/whole_rig.spice), the controller's drivers
+* (benches/whole_drive.spice); en rises, falls and rises
 .include whole_rig.spice
+.include whole_drive.spice
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 * ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(mid) v(en) i(vdd)

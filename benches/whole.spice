@@ -10,12 +10,15 @@ Kaht whole: power-up, calibration and release with the controller in d_cosim
 * ---- options -----------------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
 * ---- parameters --------------------------------------------------------------------------------------------
-* the clock (100 kHz) and the enable time. The run ends at 640 us (tran below): en at 30 us, done on
-* the 56th clock edge after it (585 us), the output settled by 600 us at ss_hot and read from 630 us.
-.param tclk=10u ten=30u
+* the clock (100 kHz) and the enable time. The supply ramps in 10 us and por_n is released at 5 us. The run
+* ends at 640 us (tran below): en at 30 us, done on the 56th clock edge after it (585 us), the output settled
+* by 600 us at ss_hot and read from 630 us.
+.param tclk=10u ten=30u tramp=10u tpor=5u
 * ---- force -------------------------------------------------------------------------------------------------
-* supply, reference, clock, dut, controller and loads (benches/whole_rig.spice); en rises once
+* supply, reference, clock, dut, controller and loads (benches/whole_rig.spice), the controller's drivers
+* (benches/whole_drive.spice); en rises once
 .include whole_rig.spice
+.include whole_drive.spice
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 * ---- save --------------------------------------------------------------------------------------------------
 .save v(dout) v(cout) v(cal) v(half) v(done) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(cmp_clk) v(cmp) i(vdd) v(tk) v(mid) v(en)

@@ -1,23 +1,24 @@
 * ==============================================================================
 * whole_rig.spice
-* Whole sensor with its controller, en left to the deck
+* Whole sensor with its controller, en and the output drivers left to the deck
 * ==============================================================================
-* tclk and the enable's source on node ens come from the deck; th, the thermal-shutdown setting (0 to 3), may
-* come from the deck too
+* From the deck: tclk, the supply's ramp time tramp, por_n's release time tpor, the enable's source on node ens,
+* and the controller's output drivers from b5s .. th0x to b5 .. th0 (whole_drive.spice, or standard cells).
+* th, the thermal-shutdown setting (0 to 3), may come from the deck too.
 .param th=2
 
 * ---- force -------------------------------------------------------------------------------------------------
-* supply ramp 0 to vdd in 10 us, the reference current with it, clock and enable with 1 ns edges
+* supply ramp from 0 V, the reference current with it, clock and enable with 1 ns edges
 * through a 1 kOhm source impedance
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 xref vdd 0 iref kaht_iref_src
 vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 1k
 cclk clk 0 5f
 ren ens en 1k
 cen en 0 5f
-* the chip's power-on reset, released before en, and the setting th held on two pins
-vpor pors 0 pwl(0 0 5u 0 {5u+1n} {vdd})
+* the chip's power-on reset, and the setting th held on two pins
+vpor pors 0 pwl(0 0 {tpor} 0 {tpor+1n} {vdd})
 rpor pors por 1k
 vth1 th1s 0 {vdd * floor(th / 2)}
 rth1 th1s th1c 1k
@@ -28,26 +29,16 @@ rth0 th0s th0c 1k
 * the analog blocks, the controller in d_cosim, and bridges with explicit delays
 xdut vdd 0 iref en cal half b5 b4 b3 b2 b1 b0 cmp_clk cmp th1 th0 hot trip outp outn kaht_analog
 aadc [clk en por cmp trip th1c th0c] [dclk den dpor dcmp dtrip dth1 dth0] tologic
-.model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
+* the logic's input thresholds, 0.3 and 0.7 of the supply; a deck may set vil and vih after this file (the last
+* .param wins)
+.param vil={0.3*vdd} vih={0.7*vdd}
+.model tologic adc_bridge(in_low={vil} in_high={vih} rise_delay=1n fall_delay=1n)
 actrl [dclk den dpor dcmp dtrip dth1 dth0] [db5 db4 db3 db2 db1 db0 dcal dhalf dcclk ddone dhot dtsd1 dtsd0]
 + null ctrl
 .model ctrl d_cosim simulation="$ROOT/build/rtl/kaht_ctrl_cosim.so"
 adac [db5 db4 db3 db2 db1 db0 dcal dhalf dcclk ddone dhot dtsd1 dtsd0]
 + [b5s b4s b3s b2s b1s b0s cals halfs cclks done hots th1x th0x] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
-* the controller's output drivers: 500 Ohm, as a small standard cell's
-rb5 b5s b5 500
-rb4 b4s b4 500
-rb3 b3s b3 500
-rb2 b2s b2 500
-rb1 b1s b1 500
-rb0 b0s b0 500
-rcal cals cal 500
-rhalf halfs half 500
-rcclk cclks cmp_clk 500
-rhot hots hot 500
-rth1x th1x th1 500
-rth0x th0x th0 500
 
 * ---- loads -------------------------------------------------------------------------------------------------
 * the ADC and the output balun (benches/adc_load.spice)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
 # run.py
-# Controller bench in Icarus and Verilator, reset test
+# Controller bench in Icarus and Verilator, reset and power-up tests
 # ==============================================================================
 
 import argparse
@@ -15,9 +15,12 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = [ROOT / "rtl" / "kaht_ctrl.sv", ROOT / "rtl" / "kaht_model.sv", ROOT / "rtl" / "kaht.sv"]
 BENCH = ROOT / "tests" / "logic" / "kaht_logic_tb.sv"
 RESET = ROOT / "tests" / "logic" / "kaht_ctrl_reset_tb.sv"
+POWER_UP = ROOT / "tests" / "logic" / "kaht_ctrl_por_tb.sv"
 
 # The logic bench's thermal-shutdown sequence runs each of its checks once: fewer means one was skipped.
 HOT_CHECKS = 15
+# The power-up test runs one controller from an unknown state and one from each of 64 set states.
+POWER_UP_CASES = 65
 
 
 def run(command, folder, log_name):
@@ -73,11 +76,19 @@ def main():
         hot_failures += figure(log, "hot_failures", where)
     reset = icarus("kaht_ctrl_reset_tb", [RESET, RTL[0]], folder)
     unknown = figure(reset, "unknown_outputs", "the reset test")
+    power_up = icarus("kaht_ctrl_por_tb", [POWER_UP, RTL[0]], folder)
+    cases = figure(power_up, "por_cases", "the power-up test")
+    if cases != POWER_UP_CASES:
+        sys.exit(f"logic: the power-up test ran {cases} cases, not {POWER_UP_CASES}")
+    por_failures = figure(power_up, "por_failures", "the power-up test")
+    por_unknown = figure(power_up, "por_unknown_outputs", "the power-up test")
 
     print(f"hot_checks = {HOT_CHECKS}")
     print(f"hot_failures = {hot_failures}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"por_failures = {por_failures}")
+    print(f"por_unknown_outputs = {por_unknown}")
 
 
 if __name__ == "__main__":
