@@ -14,7 +14,7 @@ The plan was reviewed before any circuit existed (findings R1 to R9), the first 
 was reviewed again (findings A1 to A7), and the built specification with the plan beyond it once more
 (findings A8 to A17; A11 to A15 are the thermal-shutdown comparator's), and the finished bias once more (A18 to
 A28, of which A19 and A21 were built with the comparator, A18, A20 and A22 to A27 with the amplifier drawn,
-and A28 belongs to the quarter step, not yet built), and the datasheet's output load (A29). Each finding is listed below with the case that fails without its fix,
+and A28 belongs to the quarter step, not yet built), and two findings after it: the output load (A29) and power-up with en tied high (A30). Each finding is listed below with the case that fails without its fix,
 its severity, the fix or the reason for none, and the test or run that covers it. Severity is high where a
 binding row fails, medium where a row holds with too little margin or a fault could pass unseen, and low where
 only a record or a budget is affected. Locked rows are the specification's (signoff/kaht.limits.toml); own rows
@@ -242,6 +242,11 @@ extracted; the README's results table holds every row from the run of de86bea.
      - medium
      - Datasheet pin table and section 4.1: at least 2 pF a side stays connected at all times.
      - Document only; the loop bench, which gives pm_dm and pm_cm, loads each output with 2 pF.
+   * - A30
+     - en tied high: the search has no reset and runs during the supply ramp.
+     - high
+     - Search reset from en & por_n; por_n low until vdd is in range.
+     - Rows logic_power_up, logic_power_up_unknown and powerup_* (ss_cold, two samples).
 
 2. Whole sensor under mismatch
 ------------------------------

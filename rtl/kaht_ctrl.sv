@@ -6,7 +6,7 @@
 module kaht_ctrl (
     input  logic       clk,
     input  logic       en,       // low resets the search at once, released on the clock
-    input  logic       por_n,    // chip's power-on reset: low clears hot and tsd_th at once
+    input  logic       por_n,    // chip's power-on reset: low resets the search and clears hot and tsd_th
     input  logic       cmp,      // comparator: 1 when outp > outn
     input  logic       trip,     // kaht_tsd, asynchronous: 1 when the die is above its threshold
     input  logic [1:0] th,       // shutdown setting: 95, 105, 115, 125 C
@@ -37,12 +37,16 @@ module kaht_ctrl (
   logic [4:0] count;  // cycles spent in the present state
   logic [2:0] index;  // the bit on trial
   logic [1:0] enable_sync;
+  logic       search_rst_n;
   logic       run;
 
-  // en is asynchronous. It resets the state machine at once when it falls, and the state machine leaves reset
-  // on the second clock edge after it rises, so that a release near an edge cannot leave it half reset.
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
+  // en and por_n are asynchronous. Either low resets the state machine at once, and it leaves reset on the
+  // second clock edge after both are high, so that a release near an edge cannot leave it half reset. por_n
+  // holds the search while the supply comes up, also with en tied high from power-up.
+  assign search_rst_n = en & por_n;
+
+  always_ff @(posedge clk or negedge search_rst_n) begin
+    if (!search_rst_n) enable_sync <= 2'b00;
     else enable_sync <= {enable_sync[0], 1'b1};
   end
 

@@ -36,10 +36,11 @@ constant-current trim would move by x1.7 over temperature).
 ```
 
 Each side of the amplifier inverts: outp - outn = +(R2/R1)(e1 - e8). In calibration both R1 ends sit on e1, the
-output is 11 x (offset + trim), and the comparator reads its sign. The controller takes en through a reset
-synchroniser (two cycles), waits 16 cycles, tries bits 5..0 with 4 settling cycles each, turns the half-step
-off (the residual offset is read there), releases the inputs and raises done after 56 cycles (560 us at
-100 kHz).
+output is 11 x (offset + trim), and the comparator reads its sign. The controller takes en and the chip's
+power-on reset por_n together through a reset synchroniser (two cycles), so that por_n holds the search while
+the supply comes up even with en tied high. It then waits 16 cycles, tries bits 5..0 with 4 settling cycles
+each, turns the half-step off (the residual offset is read there), releases the inputs and raises done after
+56 cycles (560 us at 100 kHz).
 
 en also powers the analog part down: with en low kaht_bias opens the iref pin ahead of its input diode, so the
 chip's sink draws nothing through the IP, and takes every bias line to its off rail. The emitter and DAC sources

@@ -65,7 +65,7 @@ The pins of the two parts are listed in the table below. Analog levels are refer
 | hot | both | kaht_ctrl to kaht_analog, and out to the chip | die above the shutdown setting; also selects kaht_tsd's hysteresis tap |
 | trip | both | kaht_analog to kaht_ctrl | kaht_tsd's comparator output, asynchronous, low with en low |
 | clk | kaht_ctrl | input | 100 kHz clock |
-| por_n | kaht_ctrl | input | the chip's power-on reset, active low, asynchronous; clears hot and the setting |
+| por_n | kaht_ctrl | input | the chip's power-on reset, active low, asynchronous; low holds the calibration in reset and clears hot and the setting; must stay low until vdd is within 1.62 to 1.98 V |
 | th[1:0] | kaht_ctrl | input | shutdown setting: 0, 1, 2, 3 for 95, 105, 115, 125 C |
 | done | kaht_ctrl | output | high when the calibration has finished and the output has settled |
 
@@ -83,30 +83,33 @@ while it samples needs a fixed 2 pF a side beside it.
 
 ### 4.2 Calibration sequence
 
-The controller runs the sequence below on each rising edge of en. en is taken through a two-flip-flop reset
-synchroniser, so the state machine is reset at once when en falls and leaves reset on the second clock edge
-after en rises.
+The controller runs the sequence below on each rising edge of en, and on the release of por_n with en high.
+en and por_n together are taken through a two-flip-flop reset synchroniser, so the state machine is reset at
+once when either falls and leaves reset on the second clock edge after both are high.
 
 | Step | Clock cycles | cal | half | Action |
 |---|---|---|---|---|
-| Reset release | 2 | 1 | 1 | en synchronised, code 32 |
+| Reset release | 2 | 1 | 1 | en and por_n synchronised, code 32 |
 | Wait | 16 | 1 | 1 | bias and common-mode feedback settle |
 | Bits 5 to 0 | 6 x 5 | 1 | 1 | trial bit set, 4 cycles of settling, comparator clocked, bit kept if cmp is high |
 | Half-step off | 4 | 1 | 0 | the residual offset settles to +/- half a step |
 | Release | 4 | 0 | 0 | inputs connected to the emitters, output settles |
 | Done | - | 0 | 0 | done high, code held |
 
-At 100 kHz done is raised 56 clock cycles (560 us) after en rises. The half-step cell is on during the search
+At 100 kHz done is raised 56 clock cycles (560 us) after en rises or por_n is released, whichever is later. The half-step cell is on during the search
 and off afterwards, which centres the residual offset within about +/- 0.5 of a step instead of [0, 1).
 
 ### 4.3 Power-up and power-down
 
-The bias has no zero-current state and needs no start-up circuit. en can be raised together with the supply,
-because the 16-cycle wait covers the start-up time given in section 8.
+The bias has no zero-current state and needs no start-up circuit.
 
-por_n is the chip's power-on reset. It must be low while the supply comes up, and it clears hot and sets the
-registered shutdown setting to 95 C at once, so that kaht_tsd never compares against an undefined tap. en does
-not clear hot (section 9).
+por_n is the chip's power-on reset. It must stay low until vdd is within 1.62 to 1.98 V. While it is low the
+calibration is held in reset as with en low (cal and half high, code 32, done low), hot is cleared and the
+registered shutdown setting is 95 C, so that kaht_tsd never compares against an undefined tap. The search
+starts only after por_n is released, so en can be raised together with the supply or tied to it: the
+calibration then runs in full after por_n's release, and the 16-cycle wait covers the start-up time given in
+section 8. The powerup bench shows this with en tied to a supply that ramps in 1 ms and por_n released 2 us
+after the ramp, at ss, 1.62 V, -40 C in two mismatch samples. en does not clear hot (section 9).
 
 With en low, kaht_analog is powered down. kaht_bias opens the iref pin on the pin's side of its input
 diode, so the chip's sink draws no current through the IP and the pin falls towards vss, and it takes every

@@ -1015,3 +1015,28 @@ err_pct at ff_hot, the worst corner, in %: nominal; mean / sigma / largest of ei
   hot_flag_hot are; tools/function_mc.py took any non-zero exit for a failed run.
 - Fix: an exit of 1 is accepted, and each corner's runs are read for err_pct and counted against the samples
   asked for, so a run that printed no figure or an error still stops it.
+
+## Power-up with en tied to the supply [A30]
+
+- Seen: the datasheet let en rise together with the supply, with por_n low only while the supply came up. With
+  en high from power-up, the controller's search had no reset: the power-up test in Icarus (en high from time
+  0, por_n low for 20 us; one controller from an unknown state and 64 from set states) failed all 65 cases
+  (31,154 unknown output bits; with enable_sync at 2'b11 the outputs stayed unknown, and from the other states
+  the search ran while por_n was low). The powerup bench (en tied to a supply that ramps in 1 ms, por_n released
+  2 us after the ramp, the controller's outputs through buf_2 on the ramping supply; ss_cold, two mismatch
+  samples, schematic with kaht_amp_core, kaht_amp_fb, kaht_bias, kaht_insw, kaht_pnp and kaht_rfb extracted)
+  took its first decision at 0.948 V, 417 us before por_n's release, and ended with done high, codes 60 and 62,
+  residual offsets of 7.90 and 11.27 mV and the output 22.6% and 30.7% low.
+- Cause: the search's reset synchroniser was cleared by en alone; por_n cleared only the thermal-shutdown
+  registers. The 16-cycle wait counted from en, so nothing held the search until the supply was in range.
+- Fix: kaht_ctrl takes its search reset from en & por_n, so por_n low resets the state machine at once and the
+  search starts on the second clock edge after both are high. en keeps its behaviour. After it (`signoff sim`
+  of the logic bench, and of the powerup bench at ss_cold with two samples, on the same netlist): no power-up
+  case fails and no output bit is unknown; the first decision falls 213 us after por_n's release at 1.62 V, with
+  -1.96 and +0.49 mV of offset before trim; the codes are 26 and 33, the residual offsets 0.125 and 0.019 mV
+  and the output errors 1.217 and 1.061%, as in the whole bench's first two samples at ss_cold. The flow gives
+  0.159 ns of slack at the slow corner, 0.105 ns at the fast one, and no violation.
+- The bench's first version read the controller's inputs at 0.7 of the final supply, as the whole rig does:
+  en then reached the logic at 1.13 V of the ramp, the first decision fell at 1.48 V, and the two samples ended
+  within 0.13 mV, so the bench missed the fault. On a chip the logic reads en high as soon as it runs; the
+  powerup bench reads its inputs high from 0.6 V on.
