@@ -78,13 +78,15 @@ def conditions(wheres):
     """What the values of one row cover, from signoff's 'where' column."""
     corners = sorted({where.split(",")[0].split()[0] for where in wheres}, key=CORNERS.index)
     temps = sorted({int(float(match)) for where in wheres for match in re.findall(r"temp=(-?[\d.]+)", where)})
-    samples = sorted({int(match) for where in wheres for match in re.findall(r"of (\d+) samples", where)})
+    samples = sorted({(kind, int(count)) for where in wheres
+                      for kind, count in re.findall(r"(3sigma|mean) of (\d+) samples", where)})
     sampled = sorted({int(match) for where in wheres for match in re.findall(r"sample (\d+)", where)})
-    text = "tt" if corners == ["tt"] else f"{len(corners)} corners"
+    text = corners[0] if len(corners) == 1 else f"{len(corners)} corners"
     if temps:
         text += " at " + ", ".join(f"{temp} C" for temp in temps)
     if samples:
-        text += f", mean -/+ 3 sigma of {samples[0]} samples"
+        kind, count = samples[0]
+        text += f", mean -/+ 3 sigma of {count} samples" if kind == "3sigma" else f", mean of {count} samples"
     elif sampled:
         text += f", {max(sampled)} samples each"
     return text
