@@ -26,7 +26,7 @@ ven ens vdd 0
 * The controller reads its inputs as a CMOS gate on the ramping supply would, high from about 0.6 V on, so that
 * en tied to the supply is high to it from early in the ramp, as on a chip.
 .param vil=0.3 vih=0.6
-* the controller's drivers: buf_2 from the ramping supply, each loaded by its pin's wiring
+* the controller's drivers: buf_2 from the ramping supply, each driving its pin directly (no wiring load)
 xbb5 b5s 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
 xbb4 b4s 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
 xbb3 b3s 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
